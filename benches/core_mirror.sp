@@ -6,6 +6,7 @@ core mirror in the running PTAT loop, -20 to 85 C
 .lib cornerCAP.lib cap_typ
 
 .include ../cells/core.spice
+.include ../cells/corebias.spice
 .include ../cells/rptat.spice
 .include ../cells/ota.spice
 .include ../cells/startup.spice
@@ -13,7 +14,8 @@ core mirror in the running PTAT loop, -20 to 85 C
 * PTAT LOOP
 vdd vdd 0 {vdd}
 vcore vdd supply 0
-xcore supply 0 ng pg va vr ve vb qd iptat ibias core
+xcore supply 0 pg pc va vr ve vb qd iptat ibias core
+xcorebias 0 ng pg pc ibias corebias
 vqd vb qd 0
 vp2 vr rtop 0
 xrpt rtop ve 0 rptat

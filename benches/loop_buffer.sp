@@ -19,13 +19,17 @@ rtrim1 trim1 0 10k
 rtrim0 trim0 0 10k
 
 * THE TOP, WITH BOTH BUFFER LOOPS BROKEN
-xcore vdd 0 ng pg va vr ve vbcore vbcore iptat ibias core
+xcore vdd 0 pg pc va vr ve vbcore vbcore iptat ibias core
+xcorebias 0 ng pg pc ibias corebias
 xrptat vr ve 0 rptat
 xota vdd 0 va vr ng ibias ota
 xstartup vdd 0 va ng startup
 xtrim vdd 0 iptat tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
 xbufvb vdd 0 vbcore vb_inn vb ibias buffer
 xbufvptat vdd 0 tap vptat_inn vptat ibias buffer
+xwire_va va 0 cparasitic c=20f
+xwire_vr vr 0 cparasitic c=20f
+xwire_ve ve 0 cparasitic c=20f
 xwire_ibias ibias 0 cparasitic c=60f
 xwire_iptat iptat 0 cparasitic c=30f
 xwire_tap tap 0 cparasitic c=30f

@@ -1,4 +1,5 @@
 .include core.spice
+.include corebias.spice
 .include rptat.spice
 .include ota.spice
 .include startup.spice
@@ -8,7 +9,8 @@
 .subckt tsense vdd vss trim6 trim5 trim4 trim3 trim2 trim1 trim0 vb vptat
 
 * PTAT GENERATOR
-xcore vdd vss ng pg va vr ve vbcore vbcore iptat ibias core
+xcore vdd vss pg pc va vr ve vbcore vbcore iptat ibias core
+xcorebias vss ng pg pc ibias corebias
 xrptat vr ve vss rptat
 xota vdd vss va vr ng ibias ota
 xstartup vdd vss va ng startup
@@ -21,6 +23,9 @@ xbufvb vdd vss vbcore vb vb ibias buffer
 xbufvptat vdd vss tap vptat vptat ibias buffer
 
 * WIRE LOADS
+xwire_va va vss cparasitic c=20f
+xwire_vr vr vss cparasitic c=20f
+xwire_ve ve vss cparasitic c=20f
 xwire_ibias ibias vss cparasitic c=60f
 xwire_iptat iptat vss cparasitic c=30f
 xwire_tap tap vss cparasitic c=30f

@@ -4,7 +4,7 @@ from pathlib import Path
 from .spice import ROOT, SpiceError, top_cell
 from .trim import pins
 
-BLOCKS = ("core", "rptat", "ota", "startup", "trim", "buffer")
+BLOCKS = ("core", "corebias", "rptat", "ota", "startup", "trim", "buffer")
 PINS = [f"trim{bit}" for bit in range(6, -1, -1)]
 KIT_MODELS = (".lib cornerMOShv.lib mos_{process}", ".lib cornerMOSlv.lib mos_{process}", ".lib cornerRES.lib res_{res}",
               ".lib cornerCAP.lib cap_{cap}", ".lib cornerHBT.lib hbt_{hbt}")

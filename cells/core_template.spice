@@ -1,0 +1,36 @@
+.subckt core vdd vss pg pc va vr ve vb qd iptat ibias
+
+* MIRROR
+* P1, P2 and P4 are four units of w=2u l=32u each at about 0.7 V overdrive, which holds I(P4)/I(P2) to about
+* 0.13 % sigma. Pd, P3 and P5 have the same W/L in less area because their own mismatch hardly reaches a reading.
+xp1_1 s1 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp1_2 s1 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp1_3 s1 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp1_4 s1 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp2_1 s2 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp2_2 s2 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp2_3 s2 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp2_4 s2 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp4_1 s4 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp4_2 s4 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp4_3 s4 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp4_4 s4 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpd_1 sd pg vdd vdd sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpd_2 sd pg vdd vdd sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp3_1 s3 pg vdd vdd sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp3_2 s3 pg vdd vdd sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp5 s5 pg vdd vdd sg13_hv_pmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* CASCODES
+* The cascode gates sit one resistor drop below pg (in corebias), so every main device runs at Pd's own Vsd
+* (about 0.85 V) and P4's current stays flat while iptat moves against va.
+xpdc pg pc sd vdd sg13_hv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xp1c va pc s1 vdd sg13_hv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xp2c vr pc s2 vdd sg13_hv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xp3c vb pc s3 vdd sg13_hv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xp4c iptat pc s4 vdd sg13_hv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xp5c ibias pc s5 vdd sg13_hv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* HBT ARRAYS
+
+.ends core
