@@ -1,12 +1,16 @@
 import sys
 
-from benches.trim import run_codes
+from benches.trim import run_codes, run_nominal
 from tsense import reading, spice, testbench
 from tsense.trim import CODES, span_and_step
 
 
 def main():
-    readings = run_codes(spice.environment_folder(), testbench.supply(), reading.load_coefficients(), list(CODES), "codes")
+    folder, vdd, coefficients = spice.environment_folder(), testbench.supply(), reading.load_coefficients()
+    nominal, start = run_nominal(folder, vdd, coefficients)
+    readings = run_codes(folder, vdd, coefficients, list(CODES), "codes", start)
+    if abs(readings[0] - nominal[0]) > 1e-3:
+        raise spice.SpiceError(f"code 0 reads {readings[0]:.4f} C from the .nodeset but {nominal[0]:.4f} C from scratch")
     span, step = span_and_step(readings)
     print(f"span_c = {span:.6g}")
     print(f"step_c = {step:.6g}")
