@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from tsense import reading, spice, testbench
-from tsense.trim import CODES, TRIM_CELSIUS, best_code, bracketed, estimate, window
+from tsense.trim import CODES, TRIM_CELSIUS, best_code, bracketed, estimate, gray_codes, window
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
@@ -15,8 +15,8 @@ ANCHORS = (CODES[0], 0, CODES[-1])
 SEARCHES = 4
 
 
-def deck(title, vdd, control, start=None):
-    lines = [f"* {title}", *testbench.header_lines(), *testbench.circuit(vdd), *([start] if start else []), "",
+def deck(title, vdd, control, start=None, gray=False):
+    lines = [f"* {title}", *testbench.header_lines(), *testbench.circuit(vdd, gray), *([start] if start else []), "",
              ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -93,6 +93,25 @@ def run_codes(folder, vdd, coefficients, codes, name, start=None, dump=None):
     title = f"reading at 27 C at codes {codes[0]} to {codes[-1]}"
     output = spice.run(deck(title, vdd, code_lines(codes, dump), start), folder, name)
     return code_readings(output, coefficients, codes)
+
+
+def gray_readings(folder, name, coefficients):
+    """The reading at 27 C of every code from a Gray-order sweep table, each point checked."""
+    columns = spice.table(folder / f"{name}.txt", ["v-sweep", *OUTPUTS])
+    steps = columns["v-sweep"]
+    if steps.shape != (len(CODES),) or not np.allclose(steps, np.arange(len(CODES))):
+        raise spice.SpiceError(f"the {name} sweep holds steps {steps[:3]}..., not 0 to {len(CODES) - 1}")
+    check_running(np.full(len(steps), TRIM_CELSIUS), columns["v(xdut.vr)"], columns["v(xdut.ve)"], f"{name} sweep")
+    values = reading.temperature(columns["v(vb)"], columns["v(vptat)"], coefficients)
+    return dict(zip(gray_codes(), (float(value) for value in values)))
+
+
+def sweep_codes(folder, vdd, coefficients, name):
+    """Every code in one DC sweep, each point from the last. The codes go in Gray order, since a step that changed
+    four pins at once sent Newton so far off at fast_hot that gmin and source stepping failed from there."""
+    control = [f"option temp={TRIM_CELSIUS}", f"dc vstep 0 {len(CODES) - 1} 1", f"wrdata {name}.txt " + " ".join(OUTPUTS)]
+    spice.run(deck("reading at 27 C at every code in Gray order", vdd, control, gray=True), folder, name)
+    return gray_readings(folder, name, coefficients)
 
 
 def run_nominal(folder, vdd, coefficients):

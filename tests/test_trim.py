@@ -88,3 +88,25 @@ def test_bracketed():
     assert not trim.bracketed({-10: 26.0, -9: 26.2})
     assert trim.bracketed({-64: 27.3, -63: 27.5})
     assert trim.bracketed({62: 26.5, 63: 26.7})
+
+
+# GRAY ORDER
+def test_code_of_pins():
+    assert trim.code_of_pins([1, 0, 0, 0, 0, 0, 0]) == -64
+    assert trim.code_of_pins([0, 1, 1, 1, 1, 1, 1]) == 63
+    assert trim.code_of_pins([1, 1, 1, 1, 1, 1, 0]) == -2
+    assert trim.code_of_pins(trim.pins(-37)) == -37
+
+
+@pytest.mark.parametrize("levels", [[0] * 6, [0, 0, 0, 0, 0, 0, 2]])
+def test_garbled_pins_fail(levels):
+    with pytest.raises(ReadingError):
+        trim.code_of_pins(levels)
+
+
+def test_gray_codes_change_one_pin_a_step():
+    codes = trim.gray_codes()
+    assert codes[0] == 0 and sorted(codes) == list(trim.CODES)
+    for before, after in zip(codes, codes[1:]):
+        assert sum(a != b for a, b in zip(trim.pins(before), trim.pins(after))) == 1
+    assert codes[1:4] == [1, 3, 2]

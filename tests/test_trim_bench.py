@@ -4,7 +4,7 @@ import pytest
 
 from benches import trim
 from tsense import spice
-from tsense.trim import CODES
+from tsense.trim import CODES, gray_codes
 
 LINEAR = (200.0, -73.0, 0.0)
 CASE = spice.ROOT / "tests" / "cases" / "trim_run"
@@ -131,3 +131,44 @@ def test_nodeset_without_circuit_nodes_fails(tmp_path):
 def test_nodeset_of_a_missing_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         trim.nodeset(tmp_path / "nodes.txt")
+
+
+# GRAY-ORDER SWEEP
+def gray_table(path, vptat=None):
+    """A sweep table whose readings are 200 mu - 73 with vb + vptat = 1 V, so code c reads 27 + c / 10 C."""
+    lines = ["v-sweep v(vb) v(vptat) v(xdut.vr) v(xdut.ve)"]
+    ptat = trim.ptat_volts(27.0)
+    for step, code in enumerate(gray_codes()):
+        volts = (100 + code / 10) / 200 if vptat is None else vptat
+        lines.append(f"{step} {1 - volts:.9f} {volts:.9f} {0.6 + ptat:.9f} 0.6")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_gray_readings_follow_the_code(tmp_path):
+    gray_table(tmp_path / "gray.txt")
+    readings = trim.gray_readings(tmp_path, "gray", LINEAR)
+    assert sorted(readings) == list(CODES)
+    assert readings[0] == pytest.approx(27.0, abs=1e-6)
+    assert readings[-64] == pytest.approx(20.6, abs=1e-6)
+    assert readings[63] == pytest.approx(33.3, abs=1e-6)
+    assert readings[2] == pytest.approx(27.2, abs=1e-6)
+
+
+def test_gray_sweep_in_the_zero_current_state_fails(tmp_path):
+    path = tmp_path / "gray.txt"
+    gray_table(path)
+    lines = path.read_text().split("\n")
+    words = lines[40].split()
+    words[3] = words[4]
+    lines[40] = " ".join(words)
+    path.write_text("\n".join(lines))
+    with pytest.raises(spice.SpiceError):
+        trim.gray_readings(tmp_path, "gray", LINEAR)
+
+
+def test_short_gray_sweep_fails(tmp_path):
+    path = tmp_path / "gray.txt"
+    gray_table(path)
+    path.write_text("\n".join(path.read_text().split("\n")[:100]) + "\n")
+    with pytest.raises(spice.SpiceError):
+        trim.gray_readings(tmp_path, "gray", LINEAR)

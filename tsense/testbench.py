@@ -37,19 +37,28 @@ def supply():
     return float(os.environ.get("SIGNOFF_VDD", "3.3"))
 
 
-def circuit(vdd):
+def bit(value, weight):
+    """Bit of the given weight of a non-negative node voltage that holds an integer, as an expression."""
+    return f"(floor(({value} + 0.5) / {weight}) - 2 * floor(({value} + 0.5) / {2 * weight}))"
+
+
+def circuit(vdd, gray=False):
     """The top with its supply, its code pins behind 10 kOhm and a sampling load on each output.
 
-    The source vcode holds the code as a voltage, and a pin driver per bit follows it, so one DC sweep of vcode
-    steps through the codes with each point starting from the last."""
+    The source vcode holds the code as a voltage and a pin driver per bit follows it. With gray set, the pins follow
+    the source vstep instead, through the reflected Gray code, so one DC sweep of vstep from 0 to 127 steps through
+    every code with one pin changing at each step."""
     lines = [top_cell(), "", "* SUPPLY AND PINS", f"vsupply supply 0 dc {vdd}", "rsupply supply vdd 2",
-             "xdut vdd 0 " + " ".join(PINS) + " vb vptat tsense", "vcode code 0 dc 0"]
+             "xdut vdd 0 " + " ".join(PINS) + " vb vptat tsense", "vstep step 0 dc 0" if gray else "vcode code 0 dc 0"]
     for pin in PINS:
-        bit = int(pin[-1])
-        level = f"floor((v(code) + 64.5) / {2 ** bit}) - 2 * floor((v(code) + 64.5) / {2 ** (bit + 1)})"
-        if bit == 6:
-            level = f"1 - ({level})"
-        lines += [f"b{pin} {pin}_drive 0 v = {vdd} * ({level})", f"r{pin} {pin}_drive {pin} 10k"]
+        weight = 2 ** int(pin[-1])
+        if gray:
+            level = f"abs({bit('v(step)', weight)} - {bit('v(step)', 2 * weight)})"
+        else:
+            level = bit("v(code) + 64", weight)
+            if weight == 64:
+                level = f"(1 - {level})"
+        lines += [f"b{pin} {pin}_drive 0 v = {vdd} * {level}", f"r{pin} {pin}_drive {pin} 10k"]
     lines += ["", "* ADC SAMPLING LOAD", "cvb vb 0 2p", "cvptat vptat 0 2p"]
     return lines
 

@@ -13,6 +13,19 @@ def pins(code):
     return [(code >> bit) & 1 for bit in range(6, -1, -1)]
 
 
+def code_of_pins(levels):
+    """The two's complement code of trim6 .. trim0 given as 0 or 1."""
+    if len(levels) != 7 or any(level not in (0, 1) for level in levels):
+        raise ReadingError(f"pin levels {levels} are not seven bits")
+    value = int("".join(str(level) for level in levels), 2)
+    return value - 128 if value >= 64 else value
+
+
+def gray_codes():
+    """Every code once, ordered so that neighbours differ in one pin (the reflected Gray code of the pins)."""
+    return [code_of_pins([((step ^ (step >> 1)) >> bit) & 1 for bit in range(6, -1, -1)]) for step in range(len(CODES))]
+
+
 def best_code(readings, target=TRIM_CELSIUS):
     """The code whose reading is closest to the trim temperature; readings maps code to reading.
 
