@@ -7,7 +7,7 @@ all: cells test
 
 cells: cells/core.spice cells/trim.spice
 
-cells/core.spice: cells/core_gen.py
+cells/core.spice: cells/core_gen.py cells/core_template.spice
 	$(PYTHON) cells/core_gen.py
 
 cells/trim.spice: cells/trim_gen.py
@@ -32,3 +32,20 @@ qd-sweep:
 
 clean:
 	rm -rf build
+
+# LAYOUT
+.PHONY: layout layout-png layout-check
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# The script draws the core again and renders the GDS that it has just written.
+layout-png: build/gds/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd png=doc/core_layout.png -r layout/core.py
+
+# Our own rules, centroids and npn13g2 counts, on the drawn core and the netlist that sign-off extracts from it
+layout-check: build/gds/core.gds cells/core.spice
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m layout.check build/gds/core.gds --cell core --schematic cells/core.spice --extracted build/extracted/core.spice

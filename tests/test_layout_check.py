@@ -219,7 +219,7 @@ def test_emitters_against_schematic(tmp_path, capsys):
 def test_core_schematic_counts():
     counts = check.npn_counts(Path(__file__).resolve().parent.parent / "cells" / "core.spice", "core")
     assert counts == {("ve", "ve", "vss"): {8: 64}, ("va", "va", "vss"): {1: 64},
-                      ("vb", "vb", "vss"): {1: 4}, ("vss", "qd", "vss"): {8: 48}}
+                      ("vb", "vb", "vss"): {1: 4}, ("vss", "qd", "vss"): {8: 48}, ("vss", "vss", "vss"): {2: 76}}
 
 
 # CANNOT RUN

@@ -1,0 +1,308 @@
+import os
+
+import pya
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("core")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25),
+}
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+CUTS = ["Via1", "Via2", "Via3"]
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(x, y, low, high):
+    """Cuts from Metal<low> up to Metal<high> at (x, y), with 0.4 um pads on the metals in between."""
+    for level in range(low, high):
+        square(CUTS[level - 1], x, y, 0.19)
+        if level > low:
+            square(METALS[level - 1], x, y, 0.4)
+
+
+def extend(spans, net, low, high):
+    """Grow a bus's extent to hold (low, high)."""
+    old = spans.get(net, (low, high))
+    spans[net] = (min(old[0], low), max(old[1], high))
+
+
+def label(metal, text, x, y):
+    top.shapes(layer[metal + ".text"]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
+# KIT CELLS
+npn = {nx: layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx}) for nx in (1, 2, 8)}
+pmos32 = layout.create_cell("pmosHV", "SG13_dev", {"w": "2u", "l": "32u", "ng": "1"})
+pmos16 = layout.create_cell("pmosHV", "SG13_dev", {"w": "2u", "l": "16u", "ng": "1"})
+pmos8 = layout.create_cell("pmosHV", "SG13_dev", {"w": "2u", "l": "8u", "ng": "1"})
+cascode = layout.create_cell("pmosHV", "SG13_dev", {"w": "8u", "l": "2u", "ng": "1"})
+
+# HBT ARRAY
+# Rows of npn13G2 at the pitch where the outer Activ rings abut. The origin is the array centre, and a row's y is
+# that of its emitters. Every row is the point reflection of its partner, so each group's centroid is the origin.
+#   1 Q1 (Nx=8), d Qd (Nx=8), 2 Q2 (Nx=1), 3 Q3 (Nx=1), D dummy (Nx=2, shorted to vss)
+# Dummies are Nx=2 because a shorted Nx=1 npn13G2 in the extracted netlist sends every operating point of the
+# circuit into gmin stepping.
+WIDE_UPPER = {1: "11d1d1d1", 2: "1d1d1d1d", 3: "d1d1d111", 5: "d111d1d1", 6: "1d1d1d1d", 7: "d1d111d1",
+              8: "1d1d1d1d"}
+SINGLE_UPPER = {0: "D" + "2" * 10 + "33" + "2" * 10 + "D", 4: "D" + "2" * 10 + "3" + "2" * 12 + "D",
+                9: "D" * 21}  # across the wide rows
+rows = {}
+for row, pattern in WIDE_UPPER.items():
+    rows[row] = "D" + pattern + "D"
+    rows[-row] = "D" + pattern[::-1] + "D"
+for row, pattern in SINGLE_UPPER.items():
+    rows[row] = pattern
+    rows[-row] = pattern[::-1]
+
+BOX_BOTTOM, BOX_TOP = -3.33, 3.78  # the PCell's pSD box about its emitters
+ROW_PITCH = BOX_TOP - BOX_BOTTOM  # rings 0.4 um apart
+STRIP_ROWS = (1, 4, 7)  # a substrate strip above these rows and below their partners, for LU.b
+STRIP_GAP = 1.0
+row_y = {0: 0.0}
+for row in range(1, 10):
+    row_y[row] = row_y[row - 1] + ROW_PITCH + (STRIP_GAP if row - 1 in STRIP_ROWS else 0)
+    row_y[-row] = -row_y[row]
+
+
+def gap_centre(row):
+    """Middle of the gap between a row and the next one away from the centre."""
+    outer = row + (1 if row > 0 else -1)
+    low, high = sorted((row, outer), key=lambda one: row_y[one])
+    return (row_y[low] + BOX_TOP + row_y[high] + BOX_BOTTOM) / 2
+
+
+NX = {"1": 8, "d": 8, "2": 1, "3": 1, "D": 2}
+UNIT_PITCH = 6.3  # Nx=1
+EMITTER_PITCH = 1.85  # added per emitter, so 8.15 um at Nx=2 and 19.25 um at Nx=8
+RING_LEFT = -3.15  # outer Activ edge, from the first emitter
+
+
+def units(pattern):
+    """(letter, Nx, origin x) of every unit in a row, the row centred on its Activ rings."""
+    placed = []
+    x = 0.0
+    for letter in pattern:
+        placed.append((letter, NX[letter], x))
+        x += UNIT_PITCH + EMITTER_PITCH * (NX[letter] - 1)
+    centre = RING_LEFT + x / 2  # the abutted rings span x
+    return [(letter, nx, round(origin - centre, 3)) for letter, nx, origin in placed]
+
+
+# Collector and base bars of the PCell (y, from the emitter line), the M2 emitter line, and the M3 tracks
+COLLECTOR_Y = {1: 1.13, 2: 1.24, 8: 1.24}
+BASE_Y = -1.14
+EMITTER = (-0.785, 0.77)
+TRACK_Y = {"high": 2.85, "middle": 1.85, "low": -2.05}
+TRACK_WIDTH = 0.5
+RISER_X = 0.4  # right of the emitter, clear of the diode strap
+
+# terminal that reaches a track, and the track, for each letter; the net of each track depends on the row kind
+ROUTES = {"1": [("collector", "high")], "2": [("collector", "high")], "3": [("base", "low")],
+          "d": [("collector", "middle"), ("base", "low")], "D": [("collector", "middle")]}
+DIODES = "123D"
+WIDE_NETS = {"high": "ve", "middle": "vss", "low": "qd"}
+SINGLE_NETS = {"high": "va", "middle": "vss", "low": "vb"}
+
+# Vertical M4 buses right of the array. With va closest to the mirror, only va tracks cross the vb bus, and the
+# cascode drain that lands on vb must stay clear of them.
+ARRAY_RIGHT = 85.35  # box edge of the wide rows' end dummies; the edge rows reach 85.775
+BUS_X = {"vss": (87.0, 88.5), "ve": (89.5, 90.5), "qd": (91.5, 92.5), "vb": (93.5, 94.5), "va": (95.5, 96.5)}
+bus_span = {}
+labelled = set()
+
+for row, pattern in rows.items():
+    y = row_y[row]
+    nets = WIDE_NETS if "1" in pattern or "d" in pattern else SINGLE_NETS
+    track_start = {}
+    for letter, nx, x in units(pattern):
+        place(npn[nx], x, y)
+        collector = y + COLLECTOR_Y[nx]
+        base = y + BASE_Y
+        if letter in DIODES:
+            # diode strap from base bar to collector bar, left of the emitters
+            rect("Metal1", x - 0.925, y - 1.26, x - 0.705, collector + 0.12)
+        for terminal, track in ROUTES[letter]:
+            start = collector if terminal == "collector" else base
+            end = y + TRACK_Y[track]
+            # the riser ends 0.005 inside its Via1 on the bar side, to keep 0.26 um from the emitter line
+            rect("Metal2", x + RISER_X - 0.15, start + (0.1 if terminal == "base" else -0.1),
+                 x + RISER_X + 0.15, end - (0.145 if terminal == "base" else -0.145))
+            square("Via1", x + RISER_X, start, 0.19)
+            square("Via2", x + RISER_X, end, 0.19)
+            track_start[track] = min(track_start.get(track, x), x)
+            net = nets[track]
+            if net in ("ve", "qd") and net not in labelled:
+                label("Metal2", net, x + RISER_X, (start + end) / 2)
+                labelled.add(net)
+
+    # emitter line to the vss bus
+    first = units(pattern)[0][2]
+    rect("Metal2", first - 0.925, y + EMITTER[0], BUS_X["vss"][1], y + EMITTER[1])
+    for offset in (-0.25, 0.25):
+        stack(BUS_X["vss"][0] + 0.75 + offset * 2, y + offset, 2, 4)
+    extend(bus_span, "vss", y - 0.5, y + 0.5)
+
+    for track, start in track_start.items():
+        net = nets[track]
+        track_y = y + TRACK_Y[track]
+        left, right = BUS_X[net]
+        rect("Metal3", start + RISER_X - 0.3, track_y - TRACK_WIDTH / 2, right, track_y + TRACK_WIDTH / 2)
+        for offset in (-0.21, 0.21):
+            square("Via3", (left + right) / 2 + offset, track_y, 0.19)
+        extend(bus_span, net, track_y - 0.5, track_y + 0.5)
+
+# SUBSTRATE STRIPS
+strip_length = 2 * ARRAY_RIGHT - 1.0
+ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip_length:.3f}u", "l": "0.8u"})
+for row in STRIP_ROWS:
+    for side in (1, -1):
+        y = gap_centre(side * row)
+        place(ptap, -strip_length / 2, y - 0.4)
+        # the strip's own pSD stops 0.07 um short of the rows' pSD: fill the gap
+        rect("pSD", -ARRAY_RIGHT, y - STRIP_GAP / 2, ARRAY_RIGHT, y + STRIP_GAP / 2)
+        rect("Metal1", -strip_length / 2 + 0.23, y - 0.13, BUS_X["vss"][1], y + 0.13)
+        for offset in (-0.25, 0.25):
+            stack(BUS_X["vss"][0] + 0.75 + offset * 2, y, 1, 4)
+label("Metal1", "vss", 0.0, gap_centre(1))
+
+# MIRROR AND CASCODES
+# Cascodes in a column beside the array's buses, the source buses s* on M3 to their right, then the mirror rows
+# with drains to the left and sources on the vdd tie at the right. One NWell holds them all.
+CASCODE_X = 99.5
+SOURCE_BUS_X = CASCODE_X + 3.7
+SOURCE_BUS_PITCH = 1.2
+LEFT_TIE_X = CASCODE_X + 11.0
+MIRROR_X = LEFT_TIE_X + 1.8
+MIRROR_RIGHT = MIRROR_X + 32.68
+RIGHT_TIE_X = MIRROR_RIGHT + 0.8
+MIRROR_Y = -26.0
+MIRROR_PITCH = 3.0
+CASCODE_PITCH = 9.0
+GATE_SPINE_X = MIRROR_X + 28.0  # over the gate of every row, l=8u included
+
+# (device, drain net) bottom to top; P1, P2 and P4 interleaved as ABCCBAABCCBA, so their gate centroids meet
+MIRROR_ROWS = [(pmos16, "sd"), (pmos16, "s3"), *[(pmos32, "s" + unit) for unit in "124421124421"],
+               (pmos16, "s3"), (pmos16, "sd"), (pmos8, "s5")]
+# (source net, drain net), bottom to top; xpdc on top, where the gate line reaches its drain
+CASCODES = [("s5", "ibias"), ("s4", "iptat"), ("s3", "vb"), ("s2", "vr"), ("s1", "va"), ("sd", "pg")]
+SOURCE_BUSES = ["sd", "s1", "s2", "s3", "s4", "s5"]
+
+source_bus_x = {net: SOURCE_BUS_X + index * SOURCE_BUS_PITCH + 0.3 for index, net in enumerate(SOURCE_BUSES)}
+source_span = {}
+
+
+def reach(net, y):
+    extend(source_span, net, y - 0.3, y + 0.3)
+    square("Via2", source_bus_x[net], y, 0.19)
+
+
+def contact_drain(x, y):
+    """Via1 on a source or drain bar of a MOS PCell, whose M1 is only 0.16 um wide."""
+    rect("Metal1", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+    square("Via1", x, y, 0.19)
+
+
+top_row_y = MIRROR_Y + MIRROR_PITCH * (len(MIRROR_ROWS) - 1)
+labelled = set()
+for index, (cell, drain) in enumerate(MIRROR_ROWS):
+    y = MIRROR_Y + MIRROR_PITCH * index
+    width = cell.bbox().width() * layout.dbu - 1.24  # Activ length
+    x = MIRROR_RIGHT - width
+    place(cell, x, y)
+    contact_drain(x + 0.15, y + 1.0)
+    rect("Metal2", x + 0.3, y + 0.85, source_bus_x[drain] - 0.3, y + 1.15)
+    reach(drain, y + 1.0)
+    if drain in ("s1", "s2", "s4") and drain not in labelled:
+        label("Metal2", drain, x - 0.5, y + 1.0)
+        labelled.add(drain)
+    rect("Metal1", MIRROR_RIGHT - 0.23, y + 0.5, RIGHT_TIE_X + 0.5, y + 1.5)  # source to the vdd tie
+
+# gate spine in poly, contacted once above the top row
+spine_top = top_row_y + 2.53
+rect("GatPoly", GATE_SPINE_X - 0.25, MIRROR_Y - 0.18, GATE_SPINE_X + 0.25, spine_top)
+square("Cont", GATE_SPINE_X, top_row_y + 2.38, 0.16)
+rect("Metal1", GATE_SPINE_X - 0.3, top_row_y + 2.2, GATE_SPINE_X + 0.3, top_row_y + 2.9)
+square("Via1", GATE_SPINE_X, top_row_y + 2.7, 0.19)
+
+cascode_y = [MIRROR_Y - 1.0 + CASCODE_PITCH * index for index in range(len(CASCODES))]
+gate_line_y = top_row_y + 2.7
+for (source, drain), y in zip(CASCODES, cascode_y):
+    place(cascode, CASCODE_X, y)
+    # source 1 um above a mirror drain line, which the pitches of 3 and 9 um keep clear of every one
+    contact_drain(CASCODE_X + 2.53, y + 3.0)
+    rect("Metal2", CASCODE_X + 2.38, y + 2.85, source_bus_x[source] + 0.3, y + 3.15)
+    reach(source, y + 3.0)
+    drain_y = gate_line_y if drain == "pg" else y + 4.0
+    contact_drain(CASCODE_X + 0.15, drain_y)
+    if drain in BUS_X:
+        left, right = BUS_X[drain]
+        rect("Metal2", left, drain_y - 0.15, CASCODE_X + 0.3, drain_y + 0.15)
+        stack((left + right) / 2, drain_y, 2, 4)
+        extend(bus_span, drain, drain_y - 0.5, drain_y + 0.5)
+    elif drain == "pg":
+        rect("Metal2", CASCODE_X - 3.0, drain_y - 0.15, GATE_SPINE_X + 0.15, drain_y + 0.15)
+    else:
+        rect("Metal2", CASCODE_X - 3.0, drain_y - 0.15, CASCODE_X + 0.3, drain_y + 0.15)
+    label("Metal2", drain, CASCODE_X - 2.0, drain_y)
+
+for net, (left, right) in BUS_X.items():
+    low, high = bus_span[net]
+    rect("Metal4", left, low, right, high)
+
+for net, (low, high) in source_span.items():
+    rect("Metal3", source_bus_x[net] - 0.3, low, source_bus_x[net] + 0.3, high)
+
+# cascode gates as one poly column, contacted below the bottom device
+cascode_bottom = cascode_y[0]
+rect("GatPoly", CASCODE_X + 0.34, cascode_bottom - 0.57, CASCODE_X + 2.34, cascode_y[-1] + 8.18)
+for x in (CASCODE_X + 0.94, CASCODE_X + 1.74):
+    rect("Cont", x - 0.08, cascode_bottom - 0.5, x + 0.08, cascode_bottom - 0.34)
+rect("Metal1", CASCODE_X + 0.6, cascode_bottom - 0.6, CASCODE_X + 2.08, cascode_bottom - 0.24)
+label("Metal1", "pc", CASCODE_X + 1.34, cascode_bottom - 0.42)
+
+# well ties, joined below the mirror
+tie_bottom = MIRROR_Y - 1.2
+tie_length = top_row_y + 2.0 - tie_bottom
+ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": f"{tie_length:.3f}u"})
+for x in (LEFT_TIE_X, RIGHT_TIE_X):
+    place(ntap, x, tie_bottom)
+rect("Metal1", LEFT_TIE_X + 0.08, tie_bottom, RIGHT_TIE_X + 0.92, tie_bottom + 0.6)
+label("Metal1", "vdd", RIGHT_TIE_X + 0.5, MIRROR_Y + 10.0)
+
+# one implant, oxide and well for each column, so the rows' own layers leave no narrow gaps
+rect("pSD", MIRROR_X - 0.18, MIRROR_Y - 0.4, MIRROR_RIGHT + 0.18, top_row_y + 2.75)
+rect("pSD", CASCODE_X - 0.18, cascode_bottom - 0.4, CASCODE_X + 2.86, cascode_y[-1] + 8.4)
+well_top = max(cascode_y[-1] + 8.0, top_row_y + 2.0) + 1.0
+rect("NWell", CASCODE_X - 1.0, cascode_bottom - 1.0, RIGHT_TIE_X + 1.62, well_top)
+rect("ThickGateOx", CASCODE_X - 1.0, cascode_bottom - 1.0, RIGHT_TIE_X + 1.62, well_top)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/core.gds")
+
+# PICTURE
+# klayout -zz -rd png=FILE -r layout/core.py also renders the GDS just written
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout("build/gds/core.gds")
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1000, 620)
