@@ -1,7 +1,5 @@
 import math
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -15,8 +13,8 @@ ANCHORS = (CODES[0], 0, CODES[-1])
 SEARCHES = 4
 
 
-def deck(title, vdd, control, start=None, gray=False):
-    lines = [f"* {title}", *testbench.header_lines(), *testbench.circuit(vdd, gray), *([start] if start else []), "",
+def deck(title, vdd, control, gray=False):
+    lines = [f"* {title}", *testbench.header_lines(), *testbench.circuit(vdd, gray), "",
              ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -34,48 +32,17 @@ def check_running(celsius, vr, ve, what):
                                f"(PTAT resistor voltage {float(share[bad[0]]):.3f} of (kT/q) ln 8)")
 
 
-def code_lines(codes, dump=None):
-    """One operating point per code at 27 C, each started afresh (from the deck's .nodeset, where it has one).
+def code_lines(codes):
+    """One operating point per code at 27 C, each from scratch.
 
-    A DC sweep of vcode is faster, but a step of the code pins can throw Newton so far off that gmin and source
-    stepping fail from the last point (seen at fast_hot), while a fresh operating point converges. dump names a
-    file for every node voltage of the first point."""
+    A .nodeset of every node from the code-0 solution cut the Newton iterations from about 470 to 37 on the
+    schematic, but each iteration took nine times as long, and on the extracted core every point fell back to gmin
+    stepping, so the points start from scratch."""
     lines = [f"option temp={TRIM_CELSIUS}"]
     for code in codes:
         lines += [*testbench.set_code(code), f"dc vcode {code} {code} 1",
                   f"echo code {code} " + " ".join(f"$&{name}" for name in OUTPUTS)]
-        if dump:
-            lines.append(f"print all > {dump}")
-            dump = None
     return lines
-
-
-def nodeset(path):
-    """A .nodeset line from a 'print all' file: every plain node but the code source's.
-
-    A fresh operating point from the code-0 solution takes about 37 Newton iterations against about 470 with gmin
-    stepping from zero. The mux and pin nodes are set too, though they move with the code: left out, they start at
-    0 V and the floating branches of the mux tree sent Newton into gmin stepping at every code."""
-    voltages = {}
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise spice.SpiceError(f"no node voltages to start from: {error}") from None
-    for line in lines:
-        words = line.split()
-        if len(words) != 3 or words[1] != "=" or "#" in words[0] or words[0].startswith("n."):
-            continue
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise spice.SpiceError(f"{path}: a node voltage is not a number: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise spice.SpiceError(f"{path}: node {words[0]} is not finite")
-        if words[0] != "code":
-            voltages[words[0]] = value
-    if not any(name.startswith("xdut.") for name in voltages):
-        raise spice.SpiceError(f"{path} holds no node voltage of the circuit")
-    return ".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in voltages.items())
 
 
 def code_readings(output, coefficients, codes):
@@ -89,9 +56,9 @@ def code_readings(output, coefficients, codes):
     return dict(zip(found, (float(value) for value in np.atleast_1d(values))))
 
 
-def run_codes(folder, vdd, coefficients, codes, name, start=None, dump=None):
+def run_codes(folder, vdd, coefficients, codes, name):
     title = f"reading at 27 C at codes {codes[0]} to {codes[-1]}"
-    output = spice.run(deck(title, vdd, code_lines(codes, dump), start), folder, name)
+    output = spice.run(deck(title, vdd, code_lines(codes)), folder, name)
     return code_readings(output, coefficients, codes)
 
 
@@ -114,25 +81,18 @@ def sweep_codes(folder, vdd, coefficients, name):
     return gray_readings(folder, name, coefficients)
 
 
-def run_nominal(folder, vdd, coefficients):
-    """The reading at code 0 from scratch, and a .nodeset from its solution for the other codes."""
-    readings = run_codes(folder, vdd, coefficients, [0], "nominal_code", dump="nodes.txt")
-    return readings, nodeset(folder / "nodes.txt")
-
-
 def search(folder, vdd, coefficients):
     """The one-point trim: the code 0 and end readings give an estimate, and a window around it is tried until the
     tried codes hold the one closest to 27 C."""
-    readings, start = run_nominal(folder, vdd, coefficients)
-    readings |= run_codes(folder, vdd, coefficients, [code for code in ANCHORS if code != 0], "anchors", start)
+    readings = run_codes(folder, vdd, coefficients, list(ANCHORS), "anchors")
     center = estimate(readings)
     for attempt in range(SEARCHES):
         codes = [code for code in window(center) if code not in readings]
         if codes:
-            readings |= run_codes(folder, vdd, coefficients, codes, f"window{attempt}", start)
+            readings |= run_codes(folder, vdd, coefficients, codes, f"window{attempt}")
         near = {code: readings[code] for code in window(center)}
         if bracketed(near):
-            return readings, best_code(near), start
+            return readings, best_code(near)
         center = best_code(readings)
     raise spice.SpiceError(f"no window of codes brackets {TRIM_CELSIUS:g} C after {SEARCHES} tries")
 
@@ -162,10 +122,10 @@ def main():
     vdd = testbench.supply()
     coefficients = reading.load_coefficients()
     folder = spice.environment_folder()
-    readings, code, start = search(folder, vdd, coefficients)
+    readings, code = search(folder, vdd, coefficients)
     control = [*testbench.set_code(code), TEMPERATURE_SWEEP, "wrdata trimmed.txt " + " ".join(OUTPUTS),
                *testbench.set_code(0), TEMPERATURE_SWEEP, "wrdata nominal.txt " + " ".join(OUTPUTS)]
-    spice.run(deck("temperature sweeps at the trimmed and the nominal code", vdd, control, start), folder, "sweeps")
+    spice.run(deck("temperature sweeps at the trimmed and the nominal code", vdd, control), folder, "sweeps")
     for name, value in figures(folder, coefficients, readings, code).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,20 +1,20 @@
 import sys
 
-from benches.trim import run_codes, run_nominal, sweep_codes
+from benches.trim import run_codes, sweep_codes
 from tsense import reading, spice, testbench
 from tsense.trim import CODES, span_and_step
 
 
 def main():
     folder, vdd, coefficients = spice.environment_folder(), testbench.supply(), reading.load_coefficients()
-    nominal, start = run_nominal(folder, vdd, coefficients)
+    nominal = run_codes(folder, vdd, coefficients, [0], "nominal_code")
     try:
         readings = sweep_codes(folder, vdd, coefficients, "gray")
     except spice.SpiceError as error:
-        # A fresh operating point per code, from the code-0 solution, takes about six times as long
+        # A fresh operating point per code takes about six times as long
         print(f"note: the Gray-order sweep failed ({error}); every code again from a fresh operating point",
               file=sys.stderr)
-        readings = run_codes(folder, vdd, coefficients, list(CODES), "codes", start)
+        readings = run_codes(folder, vdd, coefficients, list(CODES), "codes")
     if abs(readings[0] - nominal[0]) > 1e-3:
         raise spice.SpiceError(f"code 0 reads {readings[0]:.4f} C in the sweep but {nominal[0]:.4f} C from scratch")
     span, step = span_and_step(readings)

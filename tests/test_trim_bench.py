@@ -102,37 +102,6 @@ def test_code_lines_start_each_point_afresh():
     assert lines.index("dc vcode -3 -3 1") < lines.index("dc vcode 5 5 1")
 
 
-# NODESET FROM THE CODE-0 SOLUTION
-NODES = spice.ROOT / "tests" / "cases" / "nodeset" / "nodes.txt"
-
-
-def test_nodeset_takes_plain_nodes():
-    line = trim.nodeset(NODES)
-    assert line.startswith(".nodeset ")
-    values = dict(item[2:].split(")=") for item in line.split()[1:])
-    assert values == {"supply": "3.3", "trim0": "1", "vb": "0.6309484", "xdut.ibias": "0.885939",
-                      "xdut.xtrim.mux3_5": "0.5892237"}
-
-
-def test_nodeset_of_a_garbled_file_fails(tmp_path):
-    path = tmp_path / "nodes.txt"
-    path.write_text(NODES.read_text().replace("8.859390e-01", "8.85x"))
-    with pytest.raises(spice.SpiceError):
-        trim.nodeset(path)
-
-
-def test_nodeset_without_circuit_nodes_fails(tmp_path):
-    path = tmp_path / "nodes.txt"
-    path.write_text("code = 0.0\nsupply = 3.3\n")
-    with pytest.raises(spice.SpiceError):
-        trim.nodeset(path)
-
-
-def test_nodeset_of_a_missing_file_fails(tmp_path):
-    with pytest.raises(spice.SpiceError):
-        trim.nodeset(tmp_path / "nodes.txt")
-
-
 # GRAY-ORDER SWEEP
 def gray_table(path, vptat=None):
     """A sweep table whose readings are 200 mu - 73 with vb + vptat = 1 V, so code c reads 27 + c / 10 C."""
