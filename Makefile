@@ -1,7 +1,8 @@
 PYTHON ?= python3
+CORES ?= 4
 CONFIG := signoff/tsense.toml
 
-.PHONY: all cells test fit sweep signoff qd-sweep clean
+.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds clean
 
 all: cells test
 
@@ -29,6 +30,16 @@ signoff: cells
 
 qd-sweep:
 	$(PYTHON) benches/qd_sweep.py
+
+# Once, outside CI: the shortest bench of each block at the crossings of process, passives, supply and temperature.
+# Writes the table of doc/crossings.rst; commit it with the run's note.
+crossings: cells layout
+	$(PYTHON) -m tsense.crossings $(CORES)
+
+# Once, outside CI: the trim bench over 100 mismatch samples at slow_cold and fast_hot on the extracted core.
+# Writes the table of doc/trim_seeds.rst.
+trim-seeds: cells layout
+	$(PYTHON) -m tsense.seeds $(CORES)
 
 clean:
 	rm -rf build

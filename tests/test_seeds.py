@@ -1,0 +1,43 @@
+import pytest
+
+from tsense import seeds
+from tsense.crossings import limits
+from tsense.spice import ROOT, SpiceError
+
+CASE = ROOT / "tests" / "cases" / "seeds" / "values.csv"
+
+
+def test_known_summary():
+    result = seeds.summary(CASE, limits())
+    count, mean, sigma, worst = result[("trimmed_error", "slow_cold")]
+    assert (count, mean, sigma, worst) == (3, pytest.approx(0.7), pytest.approx(0.2), 0.9)
+    assert ("trimmed_error_tt", "tt") not in result
+
+
+def test_worst_keeps_its_sign_either_way(tmp_path):
+    assert seeds.summary(CASE, limits())[("untrimmed_error", "fast_hot")][3] == -3.0
+    lines = CASE.read_text().strip().split("\n")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    assert seeds.summary(path, limits())[("untrimmed_error", "fast_hot")][3] == -3.0
+    path.write_text(CASE.read_text().replace("-3.0", "3.5"))
+    assert seeds.summary(path, limits())[("untrimmed_error", "fast_hot")][3] == 3.5
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(CASE.read_text().replace("0.7", "0.7x"))
+    with pytest.raises(SpiceError):
+        seeds.summary(path, limits())
+
+
+def test_single_sample_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(CASE.read_text().split("\n")[:2]) + "\n")
+    with pytest.raises(SpiceError):
+        seeds.summary(path, limits())
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SpiceError):
+        seeds.summary(tmp_path / "values.csv", limits())
