@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CORES ?= 4
 CONFIG := signoff/tsense.toml
 
