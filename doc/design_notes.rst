@@ -25,6 +25,24 @@ Core and PTAT resistor
   in phase. Fix: a Miller capacitor (cap_cmim 60 um x 60 um) from ng to the cascode gate line, which sets the
   crossover at 11 to 20 kHz.
 
+Drawn core
+----------
+
+- **Shorted Nx=1 dummies wrecked convergence.** The first array had 90 Nx=1 dummies with every terminal on vss.
+  In the extracted netlist, which simulates every drawn device, they made each operating point of the whole
+  circuit fall back to gmin stepping (about 850 Newton iterations against 37 from a .nodeset at tt), and a lone
+  shorted Nx=1 npn13G2 took 140 iterations where a diode-connected one took 12. Shorted Nx=2 and Nx=8 devices
+  converged as if absent at 27 C. Fix: every dummy is an Nx=2 npn13G2 (76 of them). Since no matched group has
+  a count of 1, 2 or 8 instances on its nets, the extraction keeps each dummy and each unit as drawn.
+- **Qd's self-heating cannot be switched off in the extracted netlist,** which carries only nx for each
+  npn13G2. Fix: the schematic keeps the kit's self-heating on Qd too, so schematic and extracted core agree. The
+  power-up benches ran at tt with it on (startup, ptat_startup) and the VB spread ratio stayed at 1.96.
+- **pSD.b at the substrate strips (164 errors, then 20).** The ptap1 strip's own pSD stopped 0.07 um short of the
+  rows' pSD, and the first fill was narrower than the wide rows. Fix: a pSD fill over the whole gap, as wide as the
+  array.
+- **One row of emitters floated (M4.c1 and an extra device in LVS).** The vss bus stopped short of the emitter
+  connection of the bottom row. Fix: the bus reaches every row.
+
 Error amplifier and start-up
 ----------------------------
 
@@ -96,3 +114,15 @@ Benches
   sign-off run still lost 4 of 12 ramps (tt and fast_hot at 85 C, fast_hot and slow_cold at -20 C, all 10 us).
   Fix: ``chgtol=1e-16`` in the power-up decks. A smaller step limit, looser reltol, rshunt, or a tighter abstol or
   vntol alone did not clear them all.
+- **A .nodeset from the code-0 solution did not pay.** With every node of the code-0 solution as a .nodeset, a
+  fresh point took 37 Newton iterations against about 470, but each iteration took nine times as long (53 ms
+  against 6 ms), and on the extracted core every point fell back to gmin stepping, about 90 s a point. Fix: trim_range takes all 128 codes in one DC sweep in Gray order, so one
+  pin changes between neighbouring points and each point starts from the last (about 100 s a corner against
+  589 s). About ten points of a sweep still fall back to gmin stepping on their own. A fresh operating point per
+  code stays as the fallback of the whole sweep, and the trim search keeps fresh points.
+- **Quarter-code steps with ramped pins failed.** Pins ramped between neighbouring Gray codes left a pin at
+  mid-level, where both branches of its mux level conduct, and the sweep stopped with "timestep too small" at
+  step 95.75. Fix: whole-code steps.
+- **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
+  expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
+  point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.

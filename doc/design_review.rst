@@ -73,10 +73,65 @@ fix, and the last column names the test or run that covers it now, or the part i
    * - A Q2 unit moved from the common centroid to the array edge passes DRC, LVS and every simulated row,
        because extraction adds only capacitance and the kit draws mismatch per instance regardless of place
      - serious
-     - the layout script must compute the centroid of each matched HBT group and mirror group from the drawn
-       layout and fail on any offset; the planted layout fault moves one unit and must fail that check
-     - not built yet: the core layout and its check are listed in signoff/pending
+     - the project's layout check computes the centroid of each matched HBT group and mirror group from the
+       drawn shapes and their wiring and fails on any offset; the planted layout fault moves one unit
+     - ``make layout-check`` in CI; the fault ``tests/faults/centroid.patch`` in signoff/core.toml
 
 Found sound in the same review: the loop polarity through Mn and Pd, the OTA input levels, the mirror headroom,
 the collector-emitter voltages, the absence of a second non-zero equilibrium, the buffer ranges, the
 collector-substrate leakage and the quadratic conversion.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as netlists and benches, run once whole on a fresh clone and probed at a few corners with
+its own benches. Each finding is a case that was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The start-up is shown only by capacitive coupling: with the kick's source on va, pg or vr, ptat_startup
+       still settles in about 40 us at tt and slow_cold, because the Miller capacitor couples ng up with the
+       supply ramp; a DC sweep of the supply does not converge point by point
+     - serious
+     - ptat_startup also holds the generator in its zero-current state with the supply steady and releases it,
+       which must end running
+     - ptat_startup at every corner, both temperatures and both ramps; the fault
+       ``tests/faults/startup_kick.patch`` in signoff/tsense.toml
+   * - VB leans on a Qd current that no corner moves: IBENP is 58% of Icd at tt, and halving it moves the
+       trimmed error by up to 0.69 C; with it doubled the operating point did not converge
+     - serious
+     - a recorded run of Qd's non-ideal and parasitic base currents at x0.5 and x2, the doubled case explained,
+       and the dependence stated in the datasheet
+     - waits for the model and datasheet part; listed in signoff/pending as qd-sensitivity
+   * - The extracted netlist may regroup parallel Nx=1 npn13G2 into nx=8 devices, which would halve the mismatch
+       draws of Q2
+     - serious
+     - the layout check counts the npn13g2 instances and their nx on each net set of the extracted netlist
+       against the schematic and fails on any difference; every dummy is Nx=2, so no count equals a width that
+       the schematic uses
+     - ``make layout-check`` in CI (64 x nx=8 on ve, 64 x nx=1 on va, 4 x nx=1 on vb, 48 x nx=8 on qd,
+       76 x nx=2 dummies, equal to the schematic)
+   * - The README lost its Sign-off and Running sections
+     - minor
+     - restored: signoff, what SIGNOFF PASS and OPEN mean, the two set-up commands and the folder table
+     - the README; .ci/run calls its test command
+   * - Every HBT runs below the model card's stated Vbe range (0.65 to 0.96 V); at fast_hot and 3.0 V Q1 sits at
+       0.41 V
+     - minor
+     - none within 45 uA; the datasheet states it with the PTAT ratio against temperature at each corner
+     - waits for the datasheet; the core's own row ptat_ratio (signoff/core.toml) holds the ratio at each corner
+   * - The buffers' stability is measured at one load (2 pF), while sampling presents 0.55 pF and 2.55 pF
+     - minor
+     - the datasheet states the stable load range from a run of loop_buffer from 0.5 pF to 4 pF
+     - waits for the datasheet
+   * - CI is near its 30-minute aim, three quarters of it in trim_range's 128 fresh operating points a corner
+     - minor
+     - trim_range takes every code in one DC sweep in Gray order, one pin changing a step, with fresh points as
+       the fallback: 88 to 107 s a corner on the extracted core against 589 s
+     - bench times of the whole sign-off run in the README
