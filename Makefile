@@ -18,8 +18,8 @@ cells/trim.spice: cells/trim_gen.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Refit the conversion on the typical schematic sweep; commit tsense/coefficients.spice afterwards.
-fit: cells
+# Refit the conversion on the typical sweep of the extracted core; commit tsense/coefficients.spice afterwards.
+fit: layout-check
 	$(PYTHON) -m tsense.fit
 
 # Typical reading sweep before and after the one-point trim.

@@ -4,6 +4,7 @@ from pathlib import Path
 from .spice import ROOT, SpiceError, top_cell
 from .trim import pins
 
+EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
 BLOCKS = ("core", "corebias", "rptat", "ota", "startup", "trim", "buffer")
 PINS = [f"trim{bit}" for bit in range(6, -1, -1)]
 KIT_MODELS = (".lib cornerMOShv.lib mos_{process}", ".lib cornerMOSlv.lib mos_{process}", ".lib cornerRES.lib res_{res}",
@@ -22,11 +23,14 @@ def model_lines():
 
 
 def cell_lines():
-    """The blocks: the sign-off tool's netlist, or the schematics by hand."""
+    """The blocks: the sign-off tool's netlist, or by hand the core that `make layout-check` extracts and the other
+    schematics, as sign-off simulates them."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         return [f'.include "{netlist}"']
-    return [f'.include "{ROOT / "cells" / block}.spice"' for block in BLOCKS]
+    if not EXTRACTED.is_file():
+        raise SpiceError(f"no extracted core at {EXTRACTED}; run make layout-check first")
+    return [f'.include "{EXTRACTED if block == "core" else ROOT / "cells" / f"{block}.spice"}"' for block in BLOCKS]
 
 
 def header_lines():
