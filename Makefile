@@ -23,10 +23,10 @@ fit: layout-check
 	$(PYTHON) -m tsense.fit
 
 # Typical reading sweep before and after the one-point trim.
-sweep: cells
-	signoff sim $(CONFIG) trim --corner tt
+sweep: cells layout
+	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-signoff: cells
+signoff: cells layout
 	signoff run $(CONFIG)
 
 qd-sweep:
