@@ -1,4 +1,4 @@
-* start-up of the self-biased PTAT generator from a supply ramp
+* start-up of the self-biased PTAT generator from a supply ramp and from rest
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -12,24 +12,68 @@
 * too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through.
 .option chgtol=1e-16
 .param tramp=10u
+.param thold={tramp + 150u}
+.param trelease={thold + 50u}
+.param tstop={trelease + 150u}
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 btramp ramp_end 0 v = {tramp}
+bhold hold_start 0 v = {thold}
+brelease release_start 0 v = {trelease}
 bdie die 0 v = temper
 
-.tran 0.2u {tramp + 300u} 0 0.5u
+* HOLD AND RELEASE
+* The Miller capacitor lifts ng with the supply and starts the core even without the kick, so the core is also
+* released from rest at a steady supply. Kit transistors pull ng and va to vss and pg to vdd, then let go together
+* over 10 us, and their own charge moves each node away from a start.
+* pg is clamped as well because pc, still creeping up after a hold on ng alone, lifts ng through the Miller
+* capacitor. va is clamped because the sense leg arms the kick only 100 to 170 mV below the running va, and the
+* Q2 diode alone left the kick half armed after a 30 to 50 us hold at slow_cold and -20 C.
+vhold_nmos drive_nmos 0 pwl(0 0 {thold} 0 {thold + 10u} {vdd} {trelease} {vdd} {trelease + 10u} 0)
+rhold_nmos drive_nmos gate_nmos 10k
+xclamp_ng xdut.ng gate_nmos 0 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclamp_va xdut.va gate_nmos 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vhold_pmos drive_pmos 0 pwl(0 0 {tramp} {vdd} {thold} {vdd} {thold + 10u} 0 {trelease} 0 {trelease + 10u} {vdd})
+rhold_pmos drive_pmos gate_pmos 10k
+xclamp_pg xdut.pg gate_pmos vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.tran 0.2u {tstop} 0 0.5u
 .control
+save v(xdut.vr) v(xdut.ve) ramp_end hold_start release_start die
 run
+
+* END VALUES
 let ptat = v(xdut.vr) - v(xdut.ve)
-let final = ptat[length(ptat) - 1]
-let error = abs(ptat / final - 1)
-meas tran last_out when error=0.01 cross=last
-let settle = (last_out - v(ramp_end)[0]) * 1e6
-if settle < 0
-  let settle = 0
-end
+let ramp_time = v(ramp_end)[0]
+let hold_time = v(hold_start)[0]
+let release_time = v(release_start)[0]
 let ideal = 8.617333e-5 * (v(die)[0] + 273.15) * 2.0794415
-if abs(final / ideal - 1) < 0.1
+meas tran ramp_final find ptat at=$&hold_time
+meas tran held find ptat at=$&release_time
+let release_final = ptat[length(ptat) - 1]
+
+* SETTLE
+* A figure needs the core running at the end of both cases and less than 1% of (kT/q) ln 8 across the PTAT
+* resistor just before the release. These checks also guarantee the crossings that the two measures look for.
+* The release is timed from the start of its edge.
+let ends = abs(ramp_final / ideal - 1) lt 0.1 and abs(release_final / ideal - 1) lt 0.1
+let running = ends and abs(held / ideal) lt 0.01
+if running
+  let ramp_error = abs(ptat / ramp_final - 1)
+  meas tran ramp_out when ramp_error=0.01 cross=last to=$&hold_time
+  let release_error = abs(ptat / release_final - 1)
+  meas tran release_out when release_error=0.01 cross=last from=$&release_time
+  let ramp_settle = (ramp_out - ramp_time) * 1e6
+  let release_settle = (release_out - release_time) * 1e6
+  let settle = ramp_settle
+  if release_settle gt settle
+    let settle = release_settle
+  end
+  if settle lt 0
+    let settle = 0
+  end
+  echo ramp_settle_us = $&ramp_settle
+  echo release_settle_us = $&release_settle
   echo settle_us = $&settle
 end
 .endc

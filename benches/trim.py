@@ -8,7 +8,8 @@ from tsense.trim import CODES, TRIM_CELSIUS, best_code, bracketed, estimate, gra
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
-TEMPERATURE_SWEEP = "dc temp -20 85 5"
+# from the hot end, where the first operating point converges fastest (45 s for both sweeps against 69 s from -20 C)
+TEMPERATURE_SWEEP = "dc temp 85 -20 -5"
 ANCHORS = (CODES[0], 0, CODES[-1])
 SEARCHES = 4
 

@@ -60,9 +60,23 @@ Error amplifier and start-up
 - **The first kick was too strong.** At w=1u l=1u it gave 256 uA at DC. Fix: l=4u, 78 uA.
 - **The power-up benches cannot see the kick.** With the kick miswired (source on va, on pg or on vr instead of
   ng) the PTAT generator still started within 40 us in ptat_startup at tt and slow_cold, because the 5.4 pF Miller
-  capacitor from ng to the cascode gate line couples ng up with the supply ramp and turns Mn on. The planted fault
-  of a miswired kick is therefore not caught by ptat_startup, and it stays in the open items until a bench shows
-  the kick acting where the coupling cannot start the core (a slow ramp, or a start from a held-off state).
+  capacitor from ng to the cascode gate line couples ng up with the supply ramp and turns Mn on. Fix:
+  ptat_startup also holds the generator at rest with the supply steady and releases it. With the kick on va, the
+  release ends in no figure in all 12 runs (three corners, both temperatures, both ramps). The miswired core has
+  no true zero-current state: with ng forced, the circuit pushes 4.5 pA (fast_hot, -20 C) to 136 pA (fast_hot,
+  85 C) into ng at ng = 0, so it would start from leakage, but ng rises about 30 mV/ms and the start takes
+  milliseconds.
+- **A hold on ng alone did not stay held.** After the release, pc kept creeping toward vdd and lifted ng by
+  0.12 V in 220 us through the Miller capacitor. Fix: the bench clamps pg to vdd as well.
+- **A release after a short hold was slow at slow_cold.** With va left to the Q2 diode, the sense leg had not
+  fully armed the kick after a hold of 30 to 50 us at -20 C, and the release took 88 to 108 us. Fix in the bench:
+  va is clamped too, so the release starts from rest. The design keeps this slow restart after a short stop at
+  slow_cold, which no row covers.
+- **The restart overshoots pc.** While Mn is still off, the kick raising ng pushes pc up to 0.24 V above vdd
+  through the Miller capacitor (slow_cold, -20 C, schematic core). Seen only; nothing was changed for it.
+- **The hold stalled the simulator.** "timestep too small" in Qd at the hold with a stronger ng clamp (2u/0.5u,
+  5 us edge), and with a 1 us step limit. Fix: a 2u/1u clamp, 10 us edges and the 0.5 us step limit. The release
+  case adds about 45 s to a run at -20 C and 25 s at 85 C.
 
 Trim network and output buffer
 ------------------------------
@@ -123,6 +137,9 @@ Benches
 - **Quarter-code steps with ramped pins failed.** Pins ramped between neighbouring Gray codes left a pin at
   mid-level, where both branches of its mux level conduct, and the sweep stopped with "timestep too small" at
   step 95.75. Fix: whole-code steps.
+- **The trim bench spent most of its time on two gmin-stepped starts at -20 C.** Both temperature sweeps began
+  at -20 C from scratch (69 s for the two). Fix: they run from 85 C down, where the first point converges
+  faster (45 s), through the same points.
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.
