@@ -8,8 +8,9 @@ from tsense.trim import CODES, TRIM_CELSIUS, best_code, bracketed, estimate, gra
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
-# from the hot end, where the first operating point converges fastest (45 s for both sweeps against 69 s from -20 C)
-TEMPERATURE_SWEEP = "dc temp 85 -20 -5"
+# From the hot end first, where the first operating point converges fastest (45 s for both sweeps against 69 s
+# from -20 C). A first point can fail at either end in a mismatch sample, so the other end is the fallback.
+TEMPERATURE_SWEEPS = ("dc temp 85 -20 -5", "dc temp -20 85 5")
 ANCHORS = (CODES[0], 0, CODES[-1])
 SEARCHES = 4
 
@@ -57,10 +58,26 @@ def code_readings(output, coefficients, codes):
     return dict(zip(found, (float(value) for value in np.atleast_1d(values))))
 
 
-def run_codes(folder, vdd, coefficients, codes, name):
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
+def run_codes(folder, vdd, coefficients, codes, name, fallback=True):
+    """The readings of the codes in one session; where any point fails, the codes from a Gray-order sweep.
+
+    A point that fails to converge ends in ngspice's transient operating point, which can be a false state, and the
+    next points start from there (seen at slow_cold in one sample of 100, where code 10 failed alone from zero as
+    well). The sweep reaches every code from its neighbour instead."""
     title = f"reading at 27 C at codes {codes[0]} to {codes[-1]}"
-    output = spice.run(deck(title, vdd, code_lines(codes)), folder, name)
-    return code_readings(output, coefficients, codes)
+    try:
+        output = spice.run(deck(title, vdd, code_lines(codes)), folder, name)
+        return code_readings(output, coefficients, codes)
+    except spice.SpiceError as error:
+        if not fallback:
+            raise
+        note(f"{error}; the codes again from a Gray-order sweep")
+    readings = sweep_codes(folder, vdd, coefficients, f"{name}_gray")
+    return {code: readings[code] for code in codes}
 
 
 def gray_readings(folder, name, coefficients):
@@ -124,10 +141,19 @@ def main():
     coefficients = reading.load_coefficients()
     folder = spice.environment_folder()
     readings, code = search(folder, vdd, coefficients)
-    control = [*testbench.set_code(code), TEMPERATURE_SWEEP, "wrdata trimmed.txt " + " ".join(OUTPUTS),
-               *testbench.set_code(0), TEMPERATURE_SWEEP, "wrdata nominal.txt " + " ".join(OUTPUTS)]
-    spice.run(deck("temperature sweeps at the trimmed and the nominal code", vdd, control), folder, "sweeps")
-    for name, value in figures(folder, coefficients, readings, code).items():
+    for attempt, sweep in enumerate(TEMPERATURE_SWEEPS):
+        control = [*testbench.set_code(code), sweep, "wrdata trimmed.txt " + " ".join(OUTPUTS),
+                   *testbench.set_code(0), sweep, "wrdata nominal.txt " + " ".join(OUTPUTS)]
+        try:
+            spice.run(deck("temperature sweeps at the trimmed and the nominal code", vdd, control), folder,
+                      f"sweeps{attempt}")
+            result = figures(folder, coefficients, readings, code)
+            break
+        except spice.SpiceError as error:
+            if attempt == len(TEMPERATURE_SWEEPS) - 1:
+                raise
+            note(f"{error}; the sweeps again from the other end")
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
 

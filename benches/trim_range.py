@@ -1,6 +1,6 @@
 import sys
 
-from benches.trim import run_codes, sweep_codes
+from benches.trim import note, run_codes, sweep_codes
 from tsense import reading, spice, testbench
 from tsense.trim import CODES, span_and_step
 
@@ -12,9 +12,8 @@ def main():
         readings = sweep_codes(folder, vdd, coefficients, "gray")
     except spice.SpiceError as error:
         # A fresh operating point per code takes about six times as long
-        print(f"note: the Gray-order sweep failed ({error}); every code again from a fresh operating point",
-              file=sys.stderr)
-        readings = run_codes(folder, vdd, coefficients, list(CODES), "codes")
+        note(f"the Gray-order sweep failed ({error}); every code again from a fresh operating point")
+        readings = run_codes(folder, vdd, coefficients, list(CODES), "codes", fallback=False)
     if abs(readings[0] - nominal[0]) > 1e-3:
         raise spice.SpiceError(f"code 0 reads {readings[0]:.4f} C in the sweep but {nominal[0]:.4f} C from scratch")
     span, step = span_and_step(readings)

@@ -137,6 +137,13 @@ Benches
 - **Quarter-code steps with ramped pins failed.** Pins ramped between neighbouring Gray codes left a pin at
   mid-level, where both branches of its mux level conduct, and the sweep stopped with "timestep too small" at
   step 95.75. Fix: whole-code steps.
+- **Two of 200 trim runs failed in the 100-seed run.** In slow_cold sample 88 the operating point of code 10
+  failed gmin and source stepping and ended in ngspice's transient operating point, a false state with 1.495 of
+  (kT/q) ln 8 across the PTAT resistor, and codes 11 to 13 converged from there to a state with VB at 84 mV. The
+  running check refused them, and code 10 failed alone from zero as well. In fast_hot sample 35 the first point
+  of the temperature sweeps failed at 85 C ("timestep too small"). Fix: a failed set of codes is read again from
+  a Gray-order sweep of all codes, which reaches each code from its neighbour, and failed sweeps run again from
+  -20 C. Both samples then ran through (trimmed error 0.69 C and 0.30 C).
 - **The trim bench spent most of its time on two gmin-stepped starts at -20 C.** Both temperature sweeps began
   at -20 C from scratch (69 s for the two). Fix: they run from 85 C down, where the first point converges
   faster (45 s), through the same points.
