@@ -16,5 +16,65 @@ Results
 The table is written by ``make trim-seeds`` (``tsense/seeds.py``), which runs ``signoff sim signoff/tsense.toml trim
 --corner slow_cold,fast_hot --samples 100``. Worst is the sample value of largest size, with its sign.
 
+The figures below come from one such run (``make trim-seeds CORES=7``), where all 200 runs ended with a figure.
+Every sample meets the trimmed limit of 2.0 C (worst 0.815 C, slow_cold) and the untrimmed limit of 7 C (worst
+5.31 C, fast_hot). The untrimmed sigma of 1.65 to 1.71 C is a little above the 1.6 C of the plan's budget, so the
+worst of 100 samples sits at about 3.1 sigma and the limit at about 4.1 sigma. The stretch row's 3 C is missed by
+16 of the 200 samples (worst 5.55 C).
+
 .. TABLE FROM THE RUN
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Trim
+     - Corner
+     - Samples
+     - Mean (C)
+     - Sigma (C)
+     - Worst (C)
+   * - trimmed_error
+     - after
+     - fast_hot
+     - 100
+     - 0.327
+     - 0.170
+     - 0.759
+   * - trimmed_error
+     - after
+     - slow_cold
+     - 100
+     - 0.352
+     - 0.184
+     - 0.815
+   * - untrimmed_error
+     - before
+     - fast_hot
+     - 100
+     - 0.223
+     - 1.646
+     - 5.308
+   * - untrimmed_error
+     - before
+     - slow_cold
+     - 100
+     - -0.333
+     - 1.706
+     - 4.869
+   * - untrimmed_error_stretch
+     - before
+     - fast_hot
+     - 100
+     - 1.514
+     - 1.001
+     - 5.553
+   * - untrimmed_error_stretch
+     - before
+     - slow_cold
+     - 100
+     - 1.580
+     - 1.082
+     - 4.954
+
 .. END OF TABLE
