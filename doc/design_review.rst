@@ -133,5 +133,5 @@ its own benches. Each finding is a case that was shown.
    * - CI is near its 30-minute aim, three quarters of it in trim_range's 128 fresh operating points a corner
      - minor
      - trim_range takes every code in one DC sweep in Gray order, one pin changing a step, with fresh points as
-       the fallback: 88 to 107 s a corner on the extracted core against 589 s
-     - bench times of the whole sign-off run in the README
+       the fallback: 99 to 109 s a corner on the extracted core against 589 s
+     - the whole CI run on a fresh clone with the extracted core: 1375 s; bench times of that run in the README

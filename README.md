@@ -12,8 +12,8 @@ CMOS" (IEEE Electron Device Letters, vol. 36, no. 11, November 2015), sections I
 
 ```
  vdd ──┬──────────────────────────────────────────────────────────────────────────────┐
-       │   core                                                                        │
- startup ─kick─► ng ─ Mn ─► Pd ─ pg ─► P1 P2 P3 P4 P5   (cascoded PMOS mirror)
+       │   core (drawn)                          corebias: Mn, Miller capacitor,       │
+ startup ─kick─► ng ─ Mn ─► Pd ─ pg ─► P1 P2 P3 P4 P5   cascode bias resistor, ibias diode
        │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
        │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► trim: Rf + 128-tap rppd string + tap mux ─► buffer ─► vptat
        │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated, port qd) ────────────────────► buffer ─► vb
@@ -22,6 +22,12 @@ CMOS" (IEEE Electron Device Letters, vol. 36, no. 11, November 2015), sections I
  vss ──┴───────────────────────────────────────────────────────────────────────────────
  trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
 ```
+
+The core (Q1, Q2, Q3, Qd, their cascoded PMOS mirror and 76 Nx=2 dummies) is drawn common-centroid in KLayout
+Python from the kit's PCells (`layout/core.py`, `make layout`), 233 x 141 um, and every row of the specification
+runs on its extracted netlist. The other blocks are schematics with junction areas and estimated wire loads.
+
+![drawn core](doc/core_layout.png)
 
 ## Ports
 
@@ -39,55 +45,122 @@ The ADC reports both outputs, and the reading is
 
     mu = VPTAT / (VB + VPTAT),    T = A mu + B + C mu^2
 
-with A, B and C in `tsense/coefficients.spice`, fitted by `make fit` on the typical schematic sweep at the nominal
-code. The one-point trim at 27 C picks the code whose reading lies closest to 27 C (`tsense/trim.py`).
+with A, B and C in `tsense/coefficients.spice`, fitted by `make fit` on the typical sweep of the extracted core at the
+nominal code. The one-point trim at 27 C picks the code whose reading lies closest to 27 C (`tsense/trim.py`).
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`bash .ci/run` on a fresh clone, which runs
-`signoff run signoff/tsense.toml`), on the schematic of every block with junction areas and estimated wire loads;
-no block is drawn or extracted yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT, 3.0 V,
--20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); sampled rows use 10 or 30 fixed-seed mismatch samples. "Before trim"
-is the nominal code (all pins low), "after trim" the code of the one-point trim at 27 C.
+Every figure below comes from one whole sign-off run (`bash .ci/run` on a fresh clone with an empty HOME, which runs
+`signoff run signoff/tsense.toml` and `signoff run signoff/core.toml`). The core is the extracted netlist of the
+drawn core (`parasitics = "c"`); every other block is its schematic with junction areas and estimated wire loads.
+The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT, 3.0 V, -20 C) and fast_hot (ff, bcs,
+3.6 V, 85 C); sampled rows use 10 or 30 fixed-seed mismatch samples. "Before trim" is the nominal code (all pins
+low), "after trim" the code of the one-point trim at 27 C. The sign-off tool prints "met on the schematic" for
+these rows, because every block but the core is a schematic.
 
 | Row | Limit | Worst | Where | Trim |
 |---|---|---|---|---|
-| trimmed_error | at most 2.0 C | 0.87 C | slow_cold sample 5 | after |
+| trimmed_error | at most 2.0 C | 0.71 C | slow_cold sample 9 | after |
 | trimmed_error_tt | at most 2.0 C | 0.007 C | tt | after |
 | trimmed_error_corners | at most 2.0 C | 0.32 C | slow_cold | after |
-| untrimmed_error | -7 to 7 C | -3.72 C | slow_cold sample 7 | before |
-| untrimmed_error_stretch (stretch) | at most 3 C | 4.07 C, missed | slow_cold sample 7 | before |
+| untrimmed_error | -7 to 7 C | -3.70 C | slow_cold sample 9 | before |
+| untrimmed_error_stretch (stretch) | at most 3 C | 4.04 C, missed | slow_cold sample 9 | before |
 | trim_span | at least 10 C | 10.48 C | slow_cold | |
 | trim_step | at most 0.2 C | 0.189 C | fast_hot | |
 | supply_shift | at most 0.5 C | 0.006 C | fast_hot | before |
 | supply_current | at most 45 uA | 32.3 uA | tt | |
-| startup_settle | at most 100 us | 53.0 us | slow_cold, -20 C, 10 us ramp | before |
+| startup_settle | at most 100 us | 53.4 us | slow_cold, 85 C, 10 us ramp | before |
 | vce_max | at most 1.5 V | 0.72 V | fast_hot, -20 C, 10 us ramp | |
-| ptat_startup | at most 100 us | 38.2 us | slow_cold, -20 C, 10 us ramp | |
+| ptat_startup | at most 100 us | 47.5 us | slow_cold, -20 C, 10 us ramp | |
 | sampling_settle | at most 2 us | 1.38 us | slow_cold | before |
-| core_loop_pm | at least 45 deg | 58.8 deg | fast_hot | |
-| buffer_pm | at least 60 deg | 69.4 deg | fast_hot | |
-| ota_offset | sigma at most 0.3 mV | 0.146 mV | tt, 30 samples | |
+| core_loop_pm | at least 45 deg | 58.7 deg | fast_hot | |
+| buffer_pm | at least 60 deg | 69.2 deg | fast_hot | |
+| ota_offset | sigma at most 0.3 mV | 0.232 mV | tt, 30 samples | |
 | vb_spread_ratio (stretch) | at least 1.8 | 1.96 | tt, HBT typ, bcs and wcs | |
 | model_agreement | at most 0.3 C | not built | | |
 
-The main function at typical is met. Qd draws 0.46, 0.40 and 0.54 of Ipt at the HBT typ, bcs and wcs corners
-(vb_spread bench), and VB spreads 14.0 mV with Qd open against 7.2 mV with Qd in place. Note that part of this
-reduction is dilution: Icd is mostly the model's IBENP, which no HBT corner moves.
+ptat_startup is the later of the supply ramp and the release of the PTAT generator from its held zero-current state
+(the hold-and-release case of `benches/ptat_startup.sp`). The planted start-up fault (the kick wired to va,
+`tests/faults/startup_kick.patch`) was caught in the same run: 12 of 12 ptat_startup runs gave no settle time.
 
-Wall time of each bench run in the same sign-off run, while eight single-threaded runs shared eight cores (the
-whole run took about 17 minutes and 110 CPU-minutes):
+`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS: DRC clean, LVS matched, the extracted netlist
+simulated for ptat_ratio (the PTAT resistor voltage over (kT/q) ln 8, 1.005 to 1.045) at 1.0155 (slow_cold) to
+1.0336, and the planted centroid fault caught ('violation centroid: Q2'). Our layout check in the same run: LU.b
+worst 11.8 um against 20 um, no wide-metal spacing below its rule, every matched group's centroid offset 0.000 um,
+and on the extracted netlist 64 x nx=8 on ve, 64 x nx=1 on va, 4 x nx=1 on vb and 48 x nx=8 on qd, as in the
+schematic.
+
+Records made outside CI on the same extracted core: the six crossings (`doc/crossings.rst`, 42 figures, all met) and
+the 100-seed trim run (`doc/trim_seeds.rst`: trimmed error worst 0.82 C, untrimmed error worst 5.31 C at 27 C over
+200 runs).
+
+Qd draws 0.458, 0.396 and 0.538 of Ipt at the HBT typ, bcs and wcs corners (vb_spread bench of the same run, on the
+extracted core), and VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place. Part of this reduction is dilution: Icd
+is mostly the model card's IBENP, which no HBT corner moves.
+
+Wall time of each bench run in the same sign-off run, from the bench's command line to its log, while eight
+single-threaded runs shared eight cores. The whole CI run took 1375 s (22.9 minutes): `signoff/tsense.toml`'s spec
+check 1127 s and its fault 206 s.
 
 | Bench | Runs | Median (s) | Longest (s) |
 |---|---|---|---|
-| trim | 33 | 86 | 148 |
-| trim_range | 3 | 589 | 672 |
-| supply | 3 | 5 | 29 |
-| idd | 1 | 20 | 20 |
-| startup | 12 | 40 | 142 |
-| ptat_startup | 12 | 37 | 137 |
-| sampling | 3 | 94 | 179 |
-| loop_core | 3 | 14 | 20 |
-| loop_buffer | 3 | 22 | 39 |
-| ota_offset | 30 | 5 | 6 |
-| vb_spread | 1 | 41 | 41 |
+| trim | 33 | 97 | 110 |
+| trim_range | 3 | 99 | 109 |
+| supply | 3 | 7 | 33 |
+| idd | 1 | 31 | 31 |
+| startup | 12 | 65 | 662 (slow_cold, -20 C, 1 ms ramp) |
+| ptat_startup | 12 | 80 | 233 |
+| sampling | 3 | 56 | 195 |
+| loop_core | 3 | 27 | 28 |
+| loop_buffer | 3 | 29 | 59 |
+| ota_offset | 30 | 6 | 7 |
+| vb_spread | 1 | 58 | 58 |
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the design against the specification. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
+reason, and SIGNOFF FAIL means that something failed that is not listed. Two configurations are run:
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| `signoff/tsense.toml` | models | every row of the specification (`signoff/tsense.limits.toml`, a copy of the locked limits) at tt, slow_cold and fast_hot, on the extracted core with the other blocks as schematics, and the planted start-up fault |
+| `signoff/core.toml` | analog | the drawn core: DRC, LVS, extraction, its own row (the PTAT resistor voltage over (kT/q) ln 8 on the extracted netlist) and the planted centroid fault |
+
+The model is not built yet, so the verdict of `signoff/tsense.toml` is SIGNOFF OPEN.
+
+Our own layout check (`make layout-check`, `layout/check.py`) measures LU.b, the wide-metal spacing rules, the
+centroid of each matched group (Q1 against Q2, Q3 and Qd, and P1 against P2 and P4) from the drawn shapes and
+their wiring, and the npn13g2 instances and their nx on each net of the extracted netlist against the schematic.
+
+## Running
+
+The machine needs ngspice and KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, `signoff`, GNU
+make and Python 3 with the packages in `requirements.txt`. On a fresh machine:
+
+    python3 -m pip install -r requirements.txt && make sweep    # typical reading sweep, before and after trim
+    make test                                                    # the pytest cases
+
+`make sweep` draws the core and runs the trim bench at the typical corner through `signoff sim`, on the extracted
+core. `bash .ci/run` is what CI runs: it draws the core, runs the tests and the layout check, then `signoff run` on
+each configuration in `signoff/`, and prints the open items.
+
+These targets run outside CI and write the records named beside them:
+
+| Target | Record |
+|---|---|
+| `make crossings` | doc/crossings.rst, the shortest bench of each block at six crossings of process, passives, supply and temperature |
+| `make trim-seeds` | doc/trim_seeds.rst, the trim bench over 100 mismatch samples at slow_cold and fast_hot |
+| `make qd-sweep` | Icd/Ipt and VB against the sizes of Qd and Q3 at the HBT corners (printed) |
+| `make fit` | tsense/coefficients.spice, the conversion refitted on the typical sweep of the extracted core |
+| `make layout-png` | doc/core_layout.png |
+
+| Folder | Holds |
+|---|---|
+| cells/ | one block a file; `core.spice` and `trim.spice` are generated by the scripts beside them (`core_gen.py` reads the hand-written `core_template.spice`) |
+| layout/ | `core.py`, which draws the core, and `check.py`, our own layout check |
+| benches/ | ngspice decks and the command benches of the sign-off rows, and the crossing corners |
+| tsense/ | the conversion, the trim procedure and the benches' measurements, and the records made outside CI |
+| signoff/ | the sign-off configurations, the copy of the locked limits, and the open items |
+| tests/ | pytest cases; `cases/` holds the inputs we wrote, `faults/` the planted faults |
+| doc/ | design review table, design notes, crossings, 100-seed trim run, layout picture |
