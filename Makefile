@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORES ?= 4
 CONFIG := signoff/tsense.toml
 
-.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds clean
+.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds model clean
 
 all: cells test
 
@@ -26,7 +26,7 @@ fit: layout-check
 sweep: cells layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-signoff: cells layout
+signoff: cells layout model
 	signoff run $(CONFIG)
 
 qd-sweep:
@@ -41,6 +41,13 @@ crossings: cells layout
 # Writes the table of doc/trim_seeds.rst.
 trim-seeds: cells layout
 	$(PYTHON) -m tsense.seeds $(CORES)
+
+# The Verilog-A model, compiled from source
+model: build/model/tsense.osdi
+
+build/model/tsense.osdi: model/tsense.va
+	mkdir -p build/model
+	openvaf model/tsense.va -o $@
 
 clean:
 	rm -rf build

@@ -15,8 +15,9 @@ ANCHORS = (CODES[0], 0, CODES[-1])
 SEARCHES = 4
 
 
-def deck(title, vdd, control, gray=False):
-    lines = [f"* {title}", *testbench.header_lines(), *testbench.circuit(vdd, gray), "",
+def deck(title, vdd, control, gray=False, header=None):
+    """A trim deck on the transistors, or on what the header lines hold instead (the model)."""
+    lines = [f"* {title}", *(testbench.header_lines() if header is None else header), *testbench.circuit(vdd, gray, top=header is None), "",
              ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -62,7 +63,7 @@ def note(text):
     print(f"note: {text}", file=sys.stderr)
 
 
-def run_codes(folder, vdd, coefficients, codes, name, fallback=True):
+def run_codes(folder, vdd, coefficients, codes, name, fallback=True, header=None):
     """The readings of the codes in one session; where any point fails, the codes from a Gray-order sweep.
 
     A point that fails to converge ends in ngspice's transient operating point, which can be a false state, and the
@@ -70,13 +71,13 @@ def run_codes(folder, vdd, coefficients, codes, name, fallback=True):
     well). The sweep reaches every code from its neighbour instead."""
     title = f"reading at 27 C at codes {codes[0]} to {codes[-1]}"
     try:
-        output = spice.run(deck(title, vdd, code_lines(codes)), folder, name)
+        output = spice.run(deck(title, vdd, code_lines(codes), header=header), folder, name)
         return code_readings(output, coefficients, codes)
     except spice.SpiceError as error:
         if not fallback:
             raise
         note(f"{error}; the codes again from a Gray-order sweep")
-    readings = sweep_codes(folder, vdd, coefficients, f"{name}_gray")
+    readings = sweep_codes(folder, vdd, coefficients, f"{name}_gray", header)
     return {code: readings[code] for code in codes}
 
 
@@ -91,23 +92,23 @@ def gray_readings(folder, name, coefficients):
     return dict(zip(gray_codes(), (float(value) for value in values)))
 
 
-def sweep_codes(folder, vdd, coefficients, name):
+def sweep_codes(folder, vdd, coefficients, name, header=None):
     """Every code in one DC sweep, each point from the last. The codes go in Gray order, since a step that changed
     four pins at once sent Newton so far off at fast_hot that gmin and source stepping failed from there."""
     control = [f"option temp={TRIM_CELSIUS}", f"dc vstep 0 {len(CODES) - 1} 1", f"wrdata {name}.txt " + " ".join(OUTPUTS)]
-    spice.run(deck("reading at 27 C at every code in Gray order", vdd, control, gray=True), folder, name)
+    spice.run(deck("reading at 27 C at every code in Gray order", vdd, control, gray=True, header=header), folder, name)
     return gray_readings(folder, name, coefficients)
 
 
-def search(folder, vdd, coefficients):
+def search(folder, vdd, coefficients, header=None):
     """The one-point trim: the code 0 and end readings give an estimate, and a window around it is tried until the
     tried codes hold the one closest to 27 C."""
-    readings = run_codes(folder, vdd, coefficients, list(ANCHORS), "anchors")
+    readings = run_codes(folder, vdd, coefficients, list(ANCHORS), "anchors", header=header)
     center = estimate(readings)
     for attempt in range(SEARCHES):
         codes = [code for code in window(center) if code not in readings]
         if codes:
-            readings |= run_codes(folder, vdd, coefficients, codes, f"window{attempt}")
+            readings |= run_codes(folder, vdd, coefficients, codes, f"window{attempt}", header=header)
         near = {code: readings[code] for code in window(center)}
         if bracketed(near):
             return readings, best_code(near)

@@ -46,13 +46,14 @@ def bit(value, weight):
     return f"(floor(({value} + 0.5) / {weight}) - 2 * floor(({value} + 0.5) / {2 * weight}))"
 
 
-def circuit(vdd, gray=False):
+def circuit(vdd, gray=False, top=True):
     """The top with its supply, its code pins behind 10 kOhm and a sampling load on each output.
 
     The source vcode holds the code as a voltage and a pin driver per bit follows it. With gray set, the pins follow
     the source vstep instead, through the reflected Gray code, so one DC sweep of vstep from 0 to 127 steps through
-    every code with one pin changing at each step."""
-    lines = [top_cell(), "", "* SUPPLY AND PINS", f"vsupply supply 0 dc {vdd}", "rsupply supply vdd 2",
+    every code with one pin changing at each step. Without top, the subcircuit tsense comes from elsewhere (the
+    model's wrapper)."""
+    lines = [top_cell() if top else "", "", "* SUPPLY AND PINS", f"vsupply supply 0 dc {vdd}", "rsupply supply vdd 2",
              "xdut vdd 0 " + " ".join(PINS) + " vb vptat tsense", "vstep step 0 dc 0" if gray else "vcode code 0 dc 0"]
     for pin in PINS:
         weight = 2 ** int(pin[-1])
