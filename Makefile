@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORES ?= 4
 CONFIG := signoff/tsense.toml
 
-.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds model clean
+.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds model model-samples clean
 
 all: cells test
 
@@ -41,6 +41,11 @@ crossings: cells layout
 # Writes the table of doc/trim_seeds.rst.
 trim-seeds: cells layout
 	$(PYTHON) -m tsense.seeds $(CORES)
+
+# Once, outside CI: the model bench at every corner for its cards, then the model over 1000 mismatch samples a
+# corner, each device drawn from the kit's mismatch. Writes the table of doc/model_samples.rst.
+model-samples: cells layout model
+	$(PYTHON) -m tsense.montecarlo $(CORES)
 
 # The Verilog-A model, compiled from source
 model: build/model/tsense.osdi

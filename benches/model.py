@@ -276,16 +276,19 @@ def main():
     header = model_header(values, compile_model(folder))
     (folder / "tsense_card.txt").write_text("".join(f"{name} = {value:.10g}\n" for name, value in values.items()))
 
+    # TRIM AND SWEEPS
+    # Both run the same search; the readings are compared at the nominal code and at the transistors' trim code,
+    # so an error that the trim would hide still shows in the nominal sweep.
     _, model_code = trim.search(folder / "model", vdd, coefficients, header=header)
     _, code = trim.search(folder / "transistors", vdd, coefficients)
     codes = sorted({0, code})
-    model = sweep_readings(folder, vdd, coefficients, codes, header, "model")
+    model = sweep_readings(folder, vdd, coefficients, sorted({*codes, model_code}), header, "model")
     transistors = sweep_readings(folder, vdd, coefficients, codes, None, "transistors")
-    worst, worst_code, worst_celsius = agreement(model, transistors)
+    worst, worst_code, worst_celsius = agreement({code: model[code] for code in codes}, transistors)
 
     figures = {"agreement_c": worst, "agreement_code": worst_code, "agreement_at_c": worst_celsius,
                "trim_code": code, "model_trim_code": model_code,
-               "trimmed_error_c": trimmed_error(transistors[code]), "model_trimmed_error_c": trimmed_error(model[code]),
+               "trimmed_error_c": trimmed_error(transistors[code]), "model_trimmed_error_c": trimmed_error(model[model_code]),
                "untrimmed_error_max_c": trimmed_error(transistors[0]), "model_untrimmed_error_max_c": trimmed_error(model[0])}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

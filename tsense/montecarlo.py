@@ -1,0 +1,317 @@
+import statistics
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches import model
+from tsense import reading, records, spice, testbench
+from tsense.spice import ROOT, SpiceError
+from tsense.trim import CODES, TRIM_CELSIUS, best_code, gray_codes
+
+# CORNERS
+# As in the limits file; each corner draws its samples from its own fixed seed
+CORNERS = {
+    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=3.3, seed=101),
+    "slow_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=3.0, seed=102),
+    "fast_hot": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=3.6, seed=103),
+}
+SAMPLES = 1000
+COPIES = {"devices": 200, "buffer": 100, "ota": 100}
+# A deck of 100 followers took 320 s against 3 s for one of 10, so the OTA runs ten to a deck
+BATCH = {"devices": 200, "buffer": 100, "ota": 10}
+CARDS = "build/signoff/model-cards"
+OUT = ROOT / "build" / "model-samples"
+NOTE = ROOT / "doc" / "model_samples.rst"
+LIMITS = {"trimmed_error": 2.0, "untrimmed_error": 7.0, "untrimmed_error_stretch": 3.0}
+
+# KIT MISMATCH
+# The kit draws every npn13G2 instance's emitter area with 10% sigma (qarea in sg13g2_hbt_mod_mismatch.lib)
+HBT_AREA_SIGMA = 0.10
+GROUPS = {"q1": 64, "q2": 64, "q3": 4, "qd": 48}
+MIRROR_UNITS = {"p1": 4, "p2": 4, "p3": 2, "p4": 4}
+STACK_RPPD = 10
+RF_GROUPS = 10
+STRING_UNITS = 64
+
+# COPIES OF EACH DEVICE AND BLOCK
+# Each copy draws its own mismatch from the kit's _mismatch sections at the corner
+RESISTORS = {"rhigh": "rhigh w=1u l=1.4u b=0", "rppd": "rppd w=1u l=9.57u b=0", "unit": "rppd w=2u l=2.09u b=0"}
+MIRROR_DEVICES = {"p124": ("w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u", 0.5e-6),
+                  "p3": ("w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u", 1.0e-6)}
+MIRROR_VSD = 0.85
+OTA_INPUT = 0.55
+# The OTA follows through a level shift, so that its output sits near the running ng (about 0.9 V). Ten or more
+# such followers in one deck failed gmin and source stepping and fell back to a false transient point, so each
+# starts from a .nodeset of its typical operating point.
+OTA_SHIFT = 0.35
+BUFFER_INPUT = 0.6
+
+
+def kit_header(corner, mismatch):
+    settings = CORNERS[corner]
+    suffix = "_mismatch" if mismatch else ""
+    lines = [line.format(**settings) + (suffix if "cornerMOSlv" not in line else "") for line in testbench.KIT_MODELS]
+    return lines + [".option method=gear reltol=1e-4", f".param vdd={settings['vdd']}"]
+
+
+def copies_deck(corner, temperature, kind, batch=0):
+    """Copies of each resistor and mirror unit, or of the OTA or the buffer as a follower, each with its own
+    mismatch draw, at one operating point."""
+    vdd = CORNERS[corner]["vdd"]
+    seed = CORNERS[corner]["seed"] + 1000 * list(COPIES).index(kind) + batch
+    lines = [f"* {kind} mismatch copies at {corner}, batch {batch}", *kit_header(corner, True), f".option seed={seed}",
+             f".temp {temperature}", f'.include "{ROOT / "cells" / "ota.spice"}"',
+             f'.include "{ROOT / "cells" / "buffer.spice"}"', f"vdd vdd 0 dc {vdd}", "",
+             "* BIAS", "ibias vdd ibias dc 2u",
+             "xbias ibias ibias 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u mm_ok=0",
+             f"vota ota_in 0 dc {OTA_INPUT}", f"vbuffer buffer_in 0 dc {BUFFER_INPUT}",
+             f"vdrain drain 0 dc {vdd - MIRROR_VSD}"]
+    for name, (size, current) in MIRROR_DEVICES.items():
+        lines += [f"i{name} g_{name} 0 dc {current:g}",
+                  f"x{name}_ref g_{name} g_{name} vdd vdd sg13_hv_pmos {size} mm_ok=0"]
+    for copy in range(COPIES[kind]):
+        if copy // BATCH[kind] != batch:
+            continue
+        if kind == "devices":
+            for name, device in RESISTORS.items():
+                lines += [f"i{name}_{copy} 0 {name}_{copy} dc 2u", f"x{name}_{copy} {name}_{copy} 0 0 {device}"]
+            for name, (size, _) in MIRROR_DEVICES.items():
+                lines += [f"v{name}_{copy} drain {name}_d{copy} dc 0",
+                          f"x{name}_{copy} {name}_d{copy} g_{name} vdd vdd sg13_hv_pmos {size}"]
+        elif kind == "ota":
+            lines += [f"xota_{copy} vdd 0 ota_in inn_{copy} ota_{copy} ibias ota",
+                      f"vshift_{copy} ota_{copy} inn_{copy} dc {OTA_SHIFT}",
+                      f".nodeset v(ota_{copy})={OTA_SHIFT + OTA_INPUT} v(xota_{copy}.mirror)=0.94 "
+                      f"v(xota_{copy}.tail)=1.79 v(xota_{copy}.pbias)=2.26"]
+        else:
+            lines += [f"xbuffer_{copy} vdd 0 buffer_in buffer_{copy} buffer_{copy} ibias buffer",
+                      f"cbuffer_{copy} buffer_{copy} 0 2p"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vdd {vdd} {vdd} 1",
+              f"wrdata {kind}{batch}.txt " + " ".join(copy_vectors(kind, batch)), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def copy_vectors(kind, batch=None):
+    copies = [copy for copy in range(COPIES[kind]) if batch is None or copy // BATCH[kind] == batch]
+    if kind == "devices":
+        return [*(f"v({name}_{copy})" for copy in copies for name in RESISTORS),
+                *(f"i(v{name}_{copy})" for copy in copies for name in MIRROR_DEVICES)]
+    return [f"v({kind}_{copy})" for copy in copies]
+
+
+def copy_tables(corner, temperature, folder):
+    """{kind: columns} of every batch of copies at the corner's temperature."""
+    tables = {}
+    for kind in COPIES:
+        tables[kind] = {}
+        for batch in range(-(-COPIES[kind] // BATCH[kind])):
+            output = spice.run(copies_deck(corner, temperature, kind, batch), folder, f"{kind}{batch}", minutes=60)
+            if "source stepping failed" in output:
+                raise SpiceError(f"the {kind} copies at {corner} found no operating point")
+            tables[kind] |= spice.table(folder / f"{kind}{batch}.txt", copy_vectors(kind, batch))
+    return tables
+
+
+def spreads(tables):
+    """Relative sigma of each resistor and mirror unit, sigma of the OTA and buffer offsets, and nominal values;
+    tables maps each kind of copies to its columns."""
+    def series(kind, prefix, vector):
+        return np.array([tables[kind][f"{vector}({prefix}_{copy})"][0] for copy in range(COPIES[kind])])
+
+    result = {}
+    for name in RESISTORS:
+        values = series("devices", name, "v") / 2e-6
+        result[f"{name}_sigma"] = float(np.std(values, ddof=1) / np.mean(values))
+        result[f"{name}_ohms"] = float(np.mean(values))
+    for name in MIRROR_DEVICES:
+        values = series("devices", f"v{name}", "i")
+        result[f"{name}_sigma"] = float(np.std(values, ddof=1) / abs(np.mean(values)))
+    result["ota_sigma"] = float(np.std(series("ota", "ota", "v") - OTA_SHIFT - OTA_INPUT, ddof=1))
+    result["buffer_sigma"] = float(np.std(series("buffer", "buffer", "v") - BUFFER_INPUT, ddof=1))
+    for key, value in result.items():
+        if not np.isfinite(value) or value <= 0:
+            raise SpiceError(f"the copies gave {key} = {value}")
+    return result
+
+
+def draw(card, spread, rng):
+    """One sample's card: every HBT instance, mirror unit and resistor unit drawn, and each block's offset."""
+    values = dict(card)
+    for name, count in GROUPS.items():
+        values[f"{name}_area"] = float(np.mean(rng.normal(1.0, HBT_AREA_SIGMA, count)))
+    mirror = {}
+    for name, count in MIRROR_UNITS.items():
+        sigma = spread["p3_sigma" if name == "p3" else "p124_sigma"]
+        mirror[name] = float(np.mean(rng.normal(1.0, sigma, count)))
+    values["m1"] = values.get("m1", 1.0) * mirror["p1"] / mirror["p2"]
+    values["m3"] = values["m3"] * mirror["p3"] / mirror["p2"]
+    values["m4"] = values["m4"] * mirror["p4"] / mirror["p2"]
+
+    def stack():
+        high = spread["rhigh_ohms"] * rng.normal(1.0, spread["rhigh_sigma"])
+        poly = spread["rppd_ohms"] * rng.normal(1.0, spread["rppd_sigma"], STACK_RPPD)
+        return high + float(np.sum(poly))
+
+    nominal = spread["rhigh_ohms"] + STACK_RPPD * spread["rppd_ohms"]
+    rpt = stack()
+    rf = sum(stack() for _ in range(RF_GROUPS))
+    values["rpt"] = card["rpt"] * rpt / nominal
+    values["rf_ratio"] = rf / (RF_GROUPS * rpt)
+    values["ru_ratio"] = float(np.mean(rng.normal(1.0, spread["unit_sigma"], STRING_UNITS)))
+    values["vos_ota"] = card["vos_ota"] + rng.normal(0.0, spread["ota_sigma"])
+    values["vos_vb"] = card["vos_vb"] + rng.normal(0.0, spread["buffer_sigma"])
+    values["vos_vptat"] = card["vos_vptat"] + rng.normal(0.0, spread["buffer_sigma"])
+    return values
+
+
+def read_card(path):
+    values = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"no model card: {error}") from None
+    for line in lines:
+        words = line.split("=")
+        if len(words) != 2:
+            raise SpiceError(f"{path}: not a card line: {line}")
+        try:
+            values[words[0].strip()] = float(words[1])
+        except ValueError:
+            raise SpiceError(f"{path}: {words[0].strip()} is not a number") from None
+    for key in ("rpt", "m3", "m4", "vos_ota", "vos_vb", "vos_vptat"):
+        if key not in values:
+            raise SpiceError(f"{path} has no {key}")
+    return values
+
+
+# MODEL RUNS
+
+def card_lines(cards, osdi):
+    lines = [".control", f"pre_osdi {osdi}", ".endc"]
+    for index, values in enumerate(cards):
+        lines.append(f".model card{index} tsense (" + " ".join(f"{k}={v:.10g}" for k, v in values.items()) + ")")
+    return lines
+
+
+def pin_drive(vdd):
+    """The supply and the Gray-order pin drivers of testbench.circuit, without its top and loads."""
+    return [line for line in testbench.circuit(vdd, gray=True, top=False)
+            if line and not line.startswith(("xdut", "cvb", "cvptat"))]
+
+
+def code_deck(cards, osdi, vdd):
+    """Every sample on the same pins, stepped through every code at 27 C, then swept at the nominal code."""
+    lines = ["* model samples at every code", *card_lines(cards, osdi), *pin_drive(vdd)]
+    pins = " ".join(testbench.PINS)
+    saved = []
+    for index in range(len(cards)):
+        lines.append(f"n{index} vdd 0 {pins} vb{index} vptat{index} vr{index} ve{index} card{index}")
+        saved += [f"v(vb{index})", f"v(vptat{index})"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"option temp={TRIM_CELSIUS}",
+              f"dc vstep 0 {len(CODES) - 1} 1", "wrdata codes.txt " + " ".join(saved),
+              "alter vstep dc = 0", "dc temp -20 85 1", "wrdata nominal.txt " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trimmed_deck(cards, osdi, vdd, codes):
+    """Each sample on pins of its own at its trim code, swept from -20 to 85 C in 1 C steps."""
+    lines = ["* model samples at their trim codes", *card_lines(cards, osdi), f"vsupply supply 0 dc {vdd}",
+             "rsupply supply vdd 2"]
+    saved = []
+    for index, code in enumerate(codes):
+        levels = [(code >> bit) & 1 for bit in range(6, -1, -1)]
+        nodes = []
+        for pin, level in zip(testbench.PINS, levels):
+            lines += [f"v{pin}_{index} {pin}_drive{index} 0 dc {vdd * level}", f"r{pin}_{index} {pin}_drive{index} {pin}_{index} 10k"]
+            nodes.append(f"{pin}_{index}")
+        lines.append(f"n{index} vdd 0 {' '.join(nodes)} vb{index} vptat{index} vr{index} ve{index} card{index}")
+        saved += [f"v(vb{index})", f"v(vptat{index})"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "dc temp -20 85 1",
+              "wrdata trimmed.txt " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def readings(path, count, coefficients, sweep):
+    columns = spice.table(path, [sweep, *[f"v({name}{index})" for index in range(count) for name in ("vb", "vptat")]])
+    values = np.array([reading.temperature(columns[f"v(vb{index})"], columns[f"v(vptat{index})"], coefficients)
+                       for index in range(count)])
+    return columns[sweep], values
+
+
+def corner_errors(corner, card, spread, coefficients, osdi, folder, samples=SAMPLES):
+    """Trimmed and untrimmed errors of every sample: (trimmed, untrimmed at 27 C, untrimmed largest)."""
+    rng = np.random.default_rng(CORNERS[corner]["seed"])
+    cards = [draw(card, spread, rng) for _ in range(samples)]
+    vdd = CORNERS[corner]["vdd"]
+    spice.run(code_deck(cards, osdi, vdd), folder, "codes", minutes=60)
+    steps, at_27 = readings(folder / "codes.txt", samples, coefficients, "v-sweep")
+    if not np.allclose(steps, np.arange(len(CODES))):
+        raise SpiceError("the code sweep does not hold every code")
+    order = gray_codes()
+    codes = [best_code(dict(zip(order, row.tolist()))) for row in at_27]
+    celsius, nominal = readings(folder / "nominal.txt", samples, coefficients, "temp-sweep")
+    spice.run(trimmed_deck(cards, osdi, vdd, codes), folder, "trimmed", minutes=60)
+    celsius_trimmed, trimmed = readings(folder / "trimmed.txt", samples, coefficients, "temp-sweep")
+    for sweep in (celsius, celsius_trimmed):
+        if not np.allclose(sweep, np.arange(-20.0, 86.0)):
+            raise SpiceError("a temperature sweep does not hold -20 to 85 C in 1 C steps")
+    at_trim = celsius == TRIM_CELSIUS
+    return (np.max(np.abs(trimmed - celsius), axis=1), (nominal[:, at_trim] - TRIM_CELSIUS)[:, 0],
+            np.max(np.abs(nominal - celsius), axis=1))
+
+
+def summary(errors):
+    """Mean, sigma, worst (largest size, sign kept) and yield against the limit of each row."""
+    result = {}
+    for row, values in errors.items():
+        values = np.asarray(values, dtype=float)
+        if values.size < 2 or not np.all(np.isfinite(values)):
+            raise SpiceError(f"{row}: too few or garbled values")
+        worst = float(values[np.argmax(np.abs(values))])
+        result[row] = (values.size, float(np.mean(values)), float(np.std(values, ddof=1)), worst,
+                       float(np.mean(np.abs(values) <= LIMITS[row])))
+    return result
+
+
+def table(results):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Corner", "     - Samples",
+             "     - Mean (C)", "     - Sigma (C)", "     - Worst (C)", "     - Yield"]
+    for corner, rows in results.items():
+        for row, (count, mean, sigma, worst, share) in rows.items():
+            lines += [f"   * - {row}", f"     - {corner}", f"     - {count}", f"     - {mean:.3f}", f"     - {sigma:.3f}",
+                      f"     - {worst:.3f}", f"     - {100 * share:.1f}%"]
+    return lines
+
+
+def main(arguments):
+    cores = int(arguments[0]) if arguments else 3
+    started = time.time()
+    records.simulate(["signoff/tsense.toml", "model", "--corner", ",".join(CORNERS), "-j", str(cores)], CARDS)
+    coefficients = reading.load_coefficients()
+    results = {}
+    for corner in CORNERS:
+        folder = OUT / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        card = read_card(ROOT / CARDS / "spec" / "model" / corner / "tsense_card.txt")
+        temperature = {"tt": 27, "slow_cold": -20, "fast_hot": 85}[corner]
+        spread = spreads(copy_tables(corner, temperature, folder))
+        print(corner, " ".join(f"{key}={value:.4g}" for key, value in spread.items()), flush=True)
+        trimmed, untrimmed, stretch = corner_errors(corner, card, spread, coefficients, model.compile_model(folder),
+                                                    folder)
+        results[corner] = summary({"trimmed_error": trimmed, "untrimmed_error": untrimmed,
+                                   "untrimmed_error_stretch": stretch})
+    records.write_table(NOTE, table(results))
+    for line in table(results):
+        print(line)
+    print(f"model-samples took {(time.time() - started) / 60:.1f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (SpiceError, reading.ReadingError) as error:
+        print(f"model samples failed: {error}", file=sys.stderr)
+        sys.exit(1)
