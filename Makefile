@@ -61,3 +61,13 @@ layout-png: build/gds/core.gds
 layout-check: build/gds/core.gds cells/core.spice
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m layout.check build/gds/core.gds --cell core --schematic cells/core.spice --extracted build/extracted/core.spice
+
+# PLOTS
+.PHONY: plots
+
+# Once, outside CI: the datasheet plots in doc/plots/ and the table of doc/plots.rst. Their runs stay in build/plots/.
+# The core's picture is rendered as layout-png renders doc/core_layout.png.
+plots: cells layout
+	mkdir -p build/plots
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd png=build/plots/core_layout.png -r layout/core.py
+	$(PYTHON) -m tsense.plots $(CORES)
