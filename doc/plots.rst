@@ -58,8 +58,11 @@ from -20 to 85 C, so the 27 C point that trimmed_error also counts is not drawn.
 - vb_temperature, the deck of the vb_spread bench with its single point at 27 C replaced by a DC temperature sweep
   (85 down to -20 C), run once for each HBT section. MOS and passives stay typical.
 - startup_wave and sampling_wave, the decks of the startup and sampling benches with one wrdata line added after
-  their transient. ``tsense/plots.py`` writes them into build/plots/decks/ before the run, so they never drift from
-  the sign-off decks. The startup deck runs at 27 C and its default 10 us ramp, not at the row's temperature ends.
+  their transient. ``tsense/plots.py`` writes them into build/plots/decks/ before the run, so they follow any change
+  to the sign-off decks. The startup deck runs at 27 C and its default 10 us ramp, not at the row's temperature ends.
+
+One run of ``make plots CORES=2`` took 19.5 minutes, of which the 15 runs of the trim bench took 893 s and the
+four typical benches 271 s. A second run gave the same PNG files byte for byte.
 
 We use four samples a corner because the plots show the shape of the error, not its statistics. The sampled
 statistics are in ``doc/trim_seeds.rst``. No plot comes from the schematic core or from a model.
