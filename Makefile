@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORES ?= 4
 CONFIG := signoff/tsense.toml
 
-.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds model model-samples clean
+.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds model model-samples budget clean
 
 all: cells test
 
@@ -46,6 +46,11 @@ trim-seeds: cells layout
 # corner, each device drawn from the kit's mismatch. Writes the table of doc/model_samples.rst.
 model-samples: cells layout model
 	$(PYTHON) -m tsense.montecarlo $(CORES)
+
+# Once, outside CI, after model-samples: the error before and after trim split into its shares at each corner,
+# from the model with one source at a time. Writes the table of doc/error_budget.rst.
+budget: model
+	$(PYTHON) -m tsense.budget
 
 # The Verilog-A model, compiled from source
 model: build/model/tsense.osdi

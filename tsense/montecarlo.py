@@ -1,4 +1,4 @@
-import statistics
+import json
 import sys
 import time
 from pathlib import Path
@@ -136,15 +136,21 @@ def spreads(tables):
     return result
 
 
-def draw(card, spread, rng):
-    """One sample's card: every HBT instance, mirror unit and resistor unit drawn, and each block's offset."""
+SOURCES = ("hbt", "mirror", "resistor", "ota", "buffer_vb", "buffer_vptat")
+
+
+def draw(card, spread, rng, sources=SOURCES):
+    """One sample's card: every HBT instance, mirror unit and resistor unit drawn, and each block's offset. A source
+    left out of sources keeps its nominal value, though its draws are still taken so that the others do not move."""
     values = dict(card)
     for name, count in GROUPS.items():
-        values[f"{name}_area"] = float(np.mean(rng.normal(1.0, HBT_AREA_SIGMA, count)))
+        area = float(np.mean(rng.normal(1.0, HBT_AREA_SIGMA, count)))
+        values[f"{name}_area"] = area if "hbt" in sources else 1.0
     mirror = {}
     for name, count in MIRROR_UNITS.items():
         sigma = spread["p3_sigma" if name == "p3" else "p124_sigma"]
-        mirror[name] = float(np.mean(rng.normal(1.0, sigma, count)))
+        unit = float(np.mean(rng.normal(1.0, sigma, count)))
+        mirror[name] = unit if "mirror" in sources else 1.0
     values["m1"] = values.get("m1", 1.0) * mirror["p1"] / mirror["p2"]
     values["m3"] = values["m3"] * mirror["p3"] / mirror["p2"]
     values["m4"] = values["m4"] * mirror["p4"] / mirror["p2"]
@@ -157,12 +163,16 @@ def draw(card, spread, rng):
     nominal = spread["rhigh_ohms"] + STACK_RPPD * spread["rppd_ohms"]
     rpt = stack()
     rf = sum(stack() for _ in range(RF_GROUPS))
-    values["rpt"] = card["rpt"] * rpt / nominal
-    values["rf_ratio"] = rf / (RF_GROUPS * rpt)
-    values["ru_ratio"] = float(np.mean(rng.normal(1.0, spread["unit_sigma"], STRING_UNITS)))
-    values["vos_ota"] = card["vos_ota"] + rng.normal(0.0, spread["ota_sigma"])
-    values["vos_vb"] = card["vos_vb"] + rng.normal(0.0, spread["buffer_sigma"])
-    values["vos_vptat"] = card["vos_vptat"] + rng.normal(0.0, spread["buffer_sigma"])
+    unit = float(np.mean(rng.normal(1.0, spread["unit_sigma"], STRING_UNITS)))
+    if "resistor" in sources:
+        values["rpt"] = card["rpt"] * rpt / nominal
+        values["rf_ratio"] = rf / (RF_GROUPS * rpt)
+        values["ru_ratio"] = unit
+    offsets = {"ota": rng.normal(0.0, spread["ota_sigma"]), "buffer_vb": rng.normal(0.0, spread["buffer_sigma"]),
+               "buffer_vptat": rng.normal(0.0, spread["buffer_sigma"])}
+    for source, key in (("ota", "vos_ota"), ("buffer_vb", "vos_vb"), ("buffer_vptat", "vos_vptat")):
+        if source in sources:
+            values[key] = card[key] + float(offsets[source])
     return values
 
 
@@ -240,26 +250,33 @@ def readings(path, count, coefficients, sweep):
     return columns[sweep], values
 
 
-def corner_errors(corner, card, spread, coefficients, osdi, folder, samples=SAMPLES):
-    """Trimmed and untrimmed errors of every sample: (trimmed, untrimmed at 27 C, untrimmed largest)."""
-    rng = np.random.default_rng(CORNERS[corner]["seed"])
-    cards = [draw(card, spread, rng) for _ in range(samples)]
-    vdd = CORNERS[corner]["vdd"]
+def errors(cards, vdd, coefficients, osdi, folder):
+    """{quantity: array over the cards}: after trim the largest error of the 1 C sweep and the signed errors at
+    -20 and 85 C, before trim the signed error at 27 C and the largest error of the sweep."""
+    count = len(cards)
     spice.run(code_deck(cards, osdi, vdd), folder, "codes", minutes=60)
-    steps, at_27 = readings(folder / "codes.txt", samples, coefficients, "v-sweep")
+    steps, at_27 = readings(folder / "codes.txt", count, coefficients, "v-sweep")
     if not np.allclose(steps, np.arange(len(CODES))):
         raise SpiceError("the code sweep does not hold every code")
     order = gray_codes()
     codes = [best_code(dict(zip(order, row.tolist()))) for row in at_27]
-    celsius, nominal = readings(folder / "nominal.txt", samples, coefficients, "temp-sweep")
+    celsius, nominal = readings(folder / "nominal.txt", count, coefficients, "temp-sweep")
     spice.run(trimmed_deck(cards, osdi, vdd, codes), folder, "trimmed", minutes=60)
-    celsius_trimmed, trimmed = readings(folder / "trimmed.txt", samples, coefficients, "temp-sweep")
+    celsius_trimmed, trimmed = readings(folder / "trimmed.txt", count, coefficients, "temp-sweep")
     for sweep in (celsius, celsius_trimmed):
         if not np.allclose(sweep, np.arange(-20.0, 86.0)):
             raise SpiceError("a temperature sweep does not hold -20 to 85 C in 1 C steps")
-    at_trim = celsius == TRIM_CELSIUS
-    return (np.max(np.abs(trimmed - celsius), axis=1), (nominal[:, at_trim] - TRIM_CELSIUS)[:, 0],
-            np.max(np.abs(nominal - celsius), axis=1))
+    error, before = trimmed - celsius, nominal - celsius
+    return {"trimmed_error": np.max(np.abs(error), axis=1), "trimmed_cold": error[:, 0], "trimmed_hot": error[:, -1],
+            "untrimmed_error": before[:, celsius == TRIM_CELSIUS][:, 0],
+            "untrimmed_error_stretch": np.max(np.abs(before), axis=1), "code": np.array(codes)}
+
+
+def corner_errors(corner, card, spread, coefficients, osdi, folder, samples=SAMPLES):
+    """The errors of every mismatch sample at the corner, from its own fixed seed."""
+    rng = np.random.default_rng(CORNERS[corner]["seed"])
+    cards = [draw(card, spread, rng) for _ in range(samples)]
+    return errors(cards, CORNERS[corner]["vdd"], coefficients, osdi, folder)
 
 
 def summary(errors):
@@ -286,9 +303,10 @@ def table(results):
 
 
 def main(arguments):
-    cores = int(arguments[0]) if arguments else 3
+    cores = int(arguments[0]) if arguments and arguments[0].isdigit() else 3
     started = time.time()
-    records.simulate(["signoff/tsense.toml", "model", "--corner", ",".join(CORNERS), "-j", str(cores)], CARDS)
+    if "--reuse-cards" not in arguments:
+        records.simulate(["signoff/tsense.toml", "model", "--corner", ",".join(CORNERS), "-j", str(cores)], CARDS)
     coefficients = reading.load_coefficients()
     results = {}
     for corner in CORNERS:
@@ -298,10 +316,9 @@ def main(arguments):
         temperature = {"tt": 27, "slow_cold": -20, "fast_hot": 85}[corner]
         spread = spreads(copy_tables(corner, temperature, folder))
         print(corner, " ".join(f"{key}={value:.4g}" for key, value in spread.items()), flush=True)
-        trimmed, untrimmed, stretch = corner_errors(corner, card, spread, coefficients, model.compile_model(folder),
-                                                    folder)
-        results[corner] = summary({"trimmed_error": trimmed, "untrimmed_error": untrimmed,
-                                   "untrimmed_error_stretch": stretch})
+        (folder / "spread.json").write_text(json.dumps(spread, indent=1))
+        found = corner_errors(corner, card, spread, coefficients, model.compile_model(folder), folder)
+        results[corner] = summary({row: found[row] for row in LIMITS})
     records.write_table(NOTE, table(results))
     for line in table(results):
         print(line)

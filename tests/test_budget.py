@@ -1,0 +1,32 @@
+import math
+
+import pytest
+
+from tsense import budget
+from tsense.spice import SpiceError
+
+
+def test_mixed_takes_only_the_named_kinds():
+    typical = {"q1_is": 1.0, "rpt": 10.0, "vos_vb": 0.0}
+    corner = {"q1_is": 2.0, "rpt": 11.0, "vos_vb": 1e-3}
+    assert budget.mixed(typical, corner, ("q1_",)) == {"q1_is": 2.0, "rpt": 10.0, "vos_vb": 0.0}
+    assert budget.mixed(typical, corner, ("rpt", "vos_")) == {"q1_is": 1.0, "rpt": 11.0, "vos_vb": 1e-3}
+
+
+def test_shares_combine_as_they_add():
+    total, sigma = budget.combine({"a": 1.0, "b": -0.5}, {"x": 3.0, "y": 4.0})
+    assert total == pytest.approx(0.5)
+    assert sigma == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("systematic, random", [({}, {}), ({"a": math.nan}, {}), ({}, {"x": -1.0})])
+def test_combine_refuses_garbled_shares(systematic, random):
+    with pytest.raises(SpiceError):
+        budget.combine(systematic, random)
+
+
+def test_largest_share_by_size_in_either_order():
+    assert budget.largest({"a": 0.5, "b": -2.0}) == "b"
+    assert budget.largest({"b": -2.0, "a": 0.5}) == "b"
+    with pytest.raises(SpiceError):
+        budget.largest({})
