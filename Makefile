@@ -1,6 +1,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CORES ?= 4
+CHAR_CORES ?= 3
 CONFIG := signoff/tsense.toml
 
 .PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds clean
@@ -61,3 +62,20 @@ layout-png: build/gds/core.gds
 layout-check: build/gds/core.gds cells/core.spice
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m layout.check build/gds/core.gds --cell core --schematic cells/core.spice --extracted build/extracted/core.spice
+
+# CHARACTERISATION
+# Once, outside CI, on the extracted core; each writes the table of its note in doc/ and prints its run time.
+.PHONY: qd-sensitivity vbe-range buffer-loads noise
+
+# Qd's IBENP, IBEIP and IBEN at x0.5 and x2 through the trim bench, and the doubled-IBENP study
+qd-sensitivity: cells layout-check
+	$(PYTHON) -m tsense.qd_sensitivity $(CHAR_CORES)
+
+vbe-range: cells layout
+	$(PYTHON) -m tsense.vbe_range $(CHAR_CORES)
+
+buffer-loads: cells layout
+	$(PYTHON) -m tsense.buffer_loads $(CHAR_CORES)
+
+noise: cells layout
+	$(PYTHON) -m tsense.noise $(CHAR_CORES)

@@ -108,7 +108,8 @@ its own benches. Each finding is a case that was shown.
      - serious
      - a recorded run of Qd's non-ideal and parasitic base currents at x0.5 and x2, the doubled case explained,
        and the dependence stated in the datasheet
-     - waits for the model and datasheet part; listed in signoff/pending as qd-sensitivity
+     - ``make qd-sensitivity`` (doc/qd_sensitivity.rst): IBENP, IBEIP and IBEN of Qd at x0.5 and x2 through the
+       trim bench on the extracted core, and the doubled case, which is numerical
    * - The extracted netlist may regroup parallel Nx=1 npn13G2 into nx=8 devices, which would halve the mismatch
        draws of Q2
      - serious
@@ -125,11 +126,12 @@ its own benches. Each finding is a case that was shown.
        0.41 V
      - minor
      - none within 45 uA; the datasheet states it with the PTAT ratio against temperature at each corner
-     - waits for the datasheet; the core's own row ptat_ratio (signoff/core.toml) holds the ratio at each corner
+     - ``make vbe-range`` (doc/vbe_range.rst): each HBT's Vbe at -20, 27 and 85 C and the PTAT share against
+       temperature at each corner and 3.0 V; the core's own row ptat_ratio (signoff/core.toml) holds the ratio
    * - The buffers' stability is measured at one load (2 pF), while sampling presents 0.55 pF and 2.55 pF
      - minor
      - the datasheet states the stable load range from a run of loop_buffer from 0.5 pF to 4 pF
-     - waits for the datasheet
+     - ``make buffer-loads`` (doc/buffer_loads.rst): both margins at 0.5, 1, 2, 3 and 4 pF at each corner
    * - CI is near its 30-minute aim, three quarters of it in trim_range's 128 fresh operating points a corner
      - minor
      - trim_range takes every code in one DC sweep in Gray order, one pin changing a step, with fresh points as

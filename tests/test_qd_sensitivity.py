@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from tsense import qd_sensitivity
+from tsense.spice import SpiceError
+
+CARD = """* header
+.subckt npn13G2 c b e bn
+.param Nx=1
+Qnpn13G2 c b e s1 t npn13G2_NX_vbic
+.model npn13G2_NX_vbic npn
++ iben = '4.00E-16*(Nx*0.25)'
++ ibeip = '4.00E-19*(Nx*0.25)'
++ ibenp = '2.00E-14*(Nx*0.25)'
+.ends npn13G2
+.subckt npn13G2_5t c b e bn t
+.ends npn13G2_5t
+"""
+
+
+def test_one_parameter_is_scaled_and_the_rest_kept():
+    text = qd_sensitivity.qd_subcircuit(CARD, "iben", 2.0)
+    assert "+ iben = '(4.00E-16*(Nx*0.25))*2'" in text
+    assert "+ ibenp = '2.00E-14*(Nx*0.25)'" in text
+    assert "+ ibeip = '4.00E-19*(Nx*0.25)'" in text
+    assert ".subckt npn13G2_qd c b e bn" in text and ".ends npn13G2_qd" in text
+    assert "npn13G2_NX_vbic" not in text and "npn13G2_5t" not in text
+
+
+def test_halved_parasitic_current():
+    text = qd_sensitivity.qd_subcircuit(CARD, "ibenp", 0.5)
+    assert "+ ibenp = '(2.00E-14*(Nx*0.25))*0.5'" in text
+    assert "+ iben = '4.00E-16*(Nx*0.25)'" in text
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.qd_subcircuit(CARD, "ibcn", 2.0)
+
+
+def test_card_without_npn13g2_fails():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.qd_subcircuit(CARD.replace("npn13G2 c b e bn", "pnp c b e"), "ibenp", 2.0)
+
+
+def test_only_qd_moves_to_its_own_model():
+    lines = [f"X{index} vss qd vss vss npn13g2 nx=8" for index in range(48)]
+    lines += ["X100 va va vss vss npn13g2 nx=1", "X101 vss vss vss vss npn13g2 nx=2"]
+    text = qd_sensitivity.qd_core("\n".join(lines))
+    assert text.count("npn13G2_qd") == 48
+    assert "X100 va va vss vss npn13g2 nx=1" in text and "X101 vss vss vss vss npn13g2 nx=2" in text
+
+
+def test_wrong_qd_count_fails():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.qd_core("\n".join(f"X{index} vss qd vss vss npn13g2 nx=8" for index in range(24)))
+
+
+def test_root_of_the_held_loop():
+    ng = np.array([0.8, 0.85, 0.9, 0.95])
+    current = np.array([3e-8, 1e-8, -1e-8, -3e-8])
+    share = np.array([0.6, 0.8, 1.0, 1.2])
+    found = qd_sensitivity.roots(ng, current, share, np.zeros(4))
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(0.875) and found[0][1] == pytest.approx(0.9)
+
+
+def test_roots_do_not_depend_on_sweep_direction():
+    ng = np.array([0.1, 0.2, 0.3, 0.4, 0.5])
+    current = np.array([2e-8, -1e-8, 1e-8, 3e-8, -1e-8])
+    share = np.linspace(0, 1, 5)
+    forward = qd_sensitivity.roots(ng, current, share, share)
+    backward = qd_sensitivity.roots(ng[::-1], current[::-1], share[::-1], share[::-1])
+    assert len(forward) == 3 and np.allclose(forward, backward)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.roots([0.1, 0.2], [1.0, -1.0], [0, 1], [0, 0])
+    with pytest.raises(SpiceError):
+        qd_sensitivity.roots([0.1, 0.1, 0.2], [1.0, -1.0, 1.0], [0, 1, 1], [0, 0, 0])
+
+
+def test_printed_figures():
+    found = qd_sensitivity.printed("note: x\ntrim_code = -11\ntrimmed_error_c = 1.377\n", ["trim_code", "trimmed_error_c"])
+    assert found == {"trim_code": -11.0, "trimmed_error_c": 1.377}
+
+
+@pytest.mark.parametrize("output", ["trim_code = -11\n", "trim_code = x\ntrimmed_error_c = 1\n",
+                                    "trim_code = 1\ntrim_code = 2\ntrimmed_error_c = 1\n"])
+def test_missing_or_garbled_figures_fail(output):
+    with pytest.raises(SpiceError):
+        qd_sensitivity.printed(output, ["trim_code", "trimmed_error_c"])
