@@ -10,7 +10,7 @@
 .option method=gear reltol=1e-4
 
 * SUPPLY AND PINS
-vsupply supply 0 dc {vdd}
+vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 2
 rtrim6 trim6 0 10k
 rtrim5 trim5 0 10k
@@ -67,8 +67,8 @@ if abs(share - 1) < 0.1
   echo bands $band_vb $band_vptat
 
 * NOISE
-* The last figure of each output asks for the noise of every device integrated over its band. The reading's
-* spectrum is written out and integrated outside, over the wider of the two bands.
+* The last figure of each output's analysis asks for the noise of every generator integrated over its band. The
+* reading is integrated over the wider of the two bands.
   noise v(vb) vsupply dec 20 1 $band_vb 1
   echo total vb $&onoise_total
   echo begin summary vb
@@ -79,9 +79,14 @@ if abs(share - 1) < 0.1
   echo begin summary vptat
   print all
   echo end summary vptat
-  noise v(read) vsupply dec 20 1 10meg
-  setplot noise5
-  wrdata noise_read.txt onoise_spectrum
+  let wider = $band_vb
+  let other = $band_vptat
+  if other gt wider
+    let wider = other
+  end
+  set band_read = "$&wider"
+  noise v(read) vsupply dec 20 1 $band_read
+  echo total read $&onoise_total $band_read
 end
 .endc
 .end

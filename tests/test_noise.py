@@ -17,18 +17,6 @@ def run(tmp_path):
     return tmp_path
 
 
-def test_flat_spectrum_integrates_to_density_times_root_band():
-    frequency = np.logspace(0, 7, 141)
-    assert noise.integrate(frequency, np.full(141, 1e-8), 1e6) == pytest.approx(1e-8 * np.sqrt(1e6 - 1), rel=1e-9)
-
-
-def test_band_outside_the_spectrum_fails():
-    with pytest.raises(SpiceError):
-        noise.integrate([1.0, 10.0], [1e-8, 1e-8], 100.0)
-    with pytest.raises(SpiceError):
-        noise.integrate([10.0, 1.0], [1e-8, 1e-8], 5.0)
-
-
 def test_sensitivities_have_opposite_signs():
     vb, vptat = 0.63, 0.59
     to_vb, to_vptat = noise.sensitivities(vb, vptat, LINEAR)
@@ -51,7 +39,7 @@ def test_known_corner(run):
     assert result["resistor_share_vb"] == pytest.approx(1 / 9)
     assert result["resistor_share_vptat"] == pytest.approx(0.5)
     assert result["band_read"] == pytest.approx(2e6)
-    assert result["noise_read"] == pytest.approx(1e-6 * np.sqrt(2e6 - 1), rel=1e-6)
+    assert result["noise_read"] == pytest.approx(4.5e-3)
 
 
 def test_missing_summary_fails(run):
@@ -68,6 +56,32 @@ def test_stopped_generator_fails(run):
         noise.corner_figures(run, LINEAR)
 
 
+@pytest.mark.parametrize("line", ["", "total read 4.5e-3 1.8e6\n", "total read four 2.0e6\n"])
+def test_missing_or_wrong_reading_noise_fails(run, line):
+    log = (run / "run.log").read_text()
+    (run / "run.log").write_text(log.replace("total read 4.5e-3 2.0e6\n", line))
+    with pytest.raises(SpiceError):
+        noise.corner_figures(run, LINEAR)
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SpiceError):
         noise.corner_figures(tmp_path, LINEAR)
+
+
+def test_thermal_ratio_of_an_ideal_resistor():
+    density = np.sqrt(4 * 1.380649e-23 * 300.15 * 2500.0)
+    assert noise.thermal_ratio(2.5e-3, density) == pytest.approx(1.0)
+    assert noise.thermal_ratio(2.5e-3, 2 * density) == pytest.approx(2.0)
+
+
+def test_silent_resistor_fails():
+    with pytest.raises(SpiceError):
+        noise.thermal_ratio(2.5e-3, 0.0)
+
+
+def test_resistor_share_above_the_total_fails(run):
+    log = (run / "run.log").read_text()
+    (run / "run.log").write_text(log.replace("nr1_body thermal noise = 8.000000e-06", "nr1_body thermal noise = 8.000000e-05"))
+    with pytest.raises(SpiceError):
+        noise.corner_figures(run, LINEAR)

@@ -70,7 +70,7 @@ def main(arguments):
               + (f"{span[0][:-1]} to {span[1][:-1]} pF." if span else "none of the loads run.")]
     records.write_table(ROOT / "doc" / "buffer_loads.rst", lines)
     print(*lines, sep="\n")
-    print(f"buffer-loads: {time.time() - started:.0f} s wall")
+    print(f"buffer-loads: {time.time() - started:.0f} s wall, {records.cpu_minutes():.1f} min CPU on {cores} workers")
     return 0
 
 

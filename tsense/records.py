@@ -1,4 +1,5 @@
 import csv
+import os
 import subprocess
 from pathlib import Path
 
@@ -45,3 +46,9 @@ def write_table(note, table):
     except ValueError:
         raise SpiceError(f"{note} has no '{BEGIN}' and '{END}' lines") from None
     Path(note).write_text("\n".join([*text[:start + 1], "", *table, "", *text[end:]]))
+
+
+def cpu_minutes():
+    """CPU time of this process and of every run it has waited for, in minutes."""
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60

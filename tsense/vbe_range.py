@@ -91,7 +91,7 @@ def main(arguments):
     records.write_table(ROOT / "doc" / "vbe_range.rst", [*vbe_table(results), "", *share_table(results)])
     for line in vbe_table(results):
         print(line)
-    print(f"vbe-range: {time.time() - started:.0f} s wall")
+    print(f"vbe-range: {time.time() - started:.0f} s wall, {records.cpu_minutes():.1f} min CPU on {cores} workers")
     return 0
 
 
