@@ -88,3 +88,20 @@ plots: cells layout
 	mkdir -p build/plots
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd png=build/plots/core_layout.png -r layout/core.py
 	$(PYTHON) -m tsense.plots $(CORES)
+
+# CHARACTERISATION
+# Once, outside CI, on the extracted core; each writes the table of its note in doc/ and prints its run time.
+.PHONY: qd-sensitivity vbe-range buffer-loads noise
+
+# Qd's IBENP, IBEIP and IBEN at x0.5 and x2 through the trim bench, and the doubled-IBENP study
+qd-sensitivity: cells layout-check
+	$(PYTHON) -m tsense.qd_sensitivity $(CORES)
+
+vbe-range: cells layout
+	$(PYTHON) -m tsense.vbe_range $(CORES)
+
+buffer-loads: cells layout
+	$(PYTHON) -m tsense.buffer_loads $(CORES)
+
+noise: cells layout
+	$(PYTHON) -m tsense.noise $(CORES)
