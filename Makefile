@@ -91,7 +91,7 @@ plots: cells layout
 
 # CHARACTERISATION
 # Once, outside CI, on the extracted core; each writes the table of its note in doc/ and prints its run time.
-.PHONY: qd-sensitivity vbe-range buffer-loads noise
+.PHONY: qd-sensitivity vbe-range buffer-loads noise pin-current
 
 # Qd's IBENP, IBEIP and IBEN at x0.5 and x2 through the trim bench, and the doubled-IBENP study
 qd-sensitivity: cells layout-check
@@ -105,3 +105,7 @@ buffer-loads: cells layout
 
 noise: cells layout
 	$(PYTHON) -m tsense.noise $(CORES)
+
+# Current into a trim pin held high, printed for the datasheet
+pin-current: cells layout
+	signoff sim benches/characterise.toml pin_current --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/pin-current

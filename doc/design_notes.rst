@@ -150,3 +150,10 @@ Benches
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.
+- **Ten or more OTA followers in one deck found no operating point.** The mismatch copies of the model's 1000-sample
+  run put the OTA in a follower through a 0.35 V level shift, so that its output sits at the running ng. With 40
+  copies in one deck, gmin and source stepping failed and ngspice fell back to a transient operating point whose
+  offsets spread 30 mV, against 0.23 mV from the ota_offset row. Cause: the false point, not the OTA (three copies
+  alone gave offsets of 0.02 to 0.2 mV). Fix: every copy starts from a .nodeset of its typical operating point, ten
+  copies a deck (a deck of 100 took 320 s against 3 s for one of 10), and a deck whose source stepping fails stops
+  the run.

@@ -25,4 +25,79 @@ stands beside it: trimmed error worst 0.815 C, untrimmed sigma 1.65 to 1.71 C, u
 and the stretch row missed by 16 of 200 samples.
 
 .. TABLE FROM THE RUN
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Samples
+     - Mean (C)
+     - Sigma (C)
+     - Worst (C)
+     - Yield
+   * - trimmed_error
+     - tt
+     - 1000
+     - 0.181
+     - 0.104
+     - 0.632
+     - 100.0%
+   * - untrimmed_error
+     - tt
+     - 1000
+     - -0.009
+     - 1.725
+     - 5.607
+     - 100.0%
+   * - untrimmed_error_stretch
+     - tt
+     - 1000
+     - 1.491
+     - 1.005
+     - 5.665
+     - 91.6%
+   * - trimmed_error
+     - slow_cold
+     - 1000
+     - 0.324
+     - 0.157
+     - 0.839
+     - 100.0%
+   * - untrimmed_error
+     - slow_cold
+     - 1000
+     - -0.406
+     - 1.814
+     - -5.965
+     - 100.0%
+   * - untrimmed_error_stretch
+     - slow_cold
+     - 1000
+     - 1.661
+     - 1.127
+     - 6.142
+     - 87.1%
+   * - trimmed_error
+     - fast_hot
+     - 1000
+     - 0.374
+     - 0.167
+     - 0.909
+     - 100.0%
+   * - untrimmed_error
+     - fast_hot
+     - 1000
+     - 0.211
+     - 1.758
+     - -6.207
+     - 100.0%
+   * - untrimmed_error_stretch
+     - fast_hot
+     - 1000
+     - 1.663
+     - 1.058
+     - 6.224
+     - 88.0%
+
 .. END OF TABLE

@@ -1,0 +1,292 @@
+tsense datasheet
+================
+
+tsense is the die-temperature sensor front end of an image sensor on IHP SG13G2. It drives two buffered voltages
+into the sensor's column ADC: VB, the base-emitter voltage of an HBT (Q3) whose process spread a deep-saturated HBT
+(Qd) on the same node reduces, and VPTAT, a PTAT voltage whose gain a 7-bit code on static pins trims. The ADC
+digitises both outputs and the conversion below turns them into degrees. Production trims once, at 27 C. The
+compensation by Qd follows "BJT Process Spread Compensation Utilizing Base Recombination Current in Standard CMOS"
+(IEEE Electron Device Letters, vol. 36, no. 11, November 2015), sections II-B and III.
+
+The IP holds no synthesised logic. The static code is decoded by the transistor mux of the trim cell, so the
+specification's logic checks have nothing to judge, and the sign-off tool reports them as not applicable.
+
+Block diagram
+-------------
+
+::
+
+   vdd ──┬───────────────────────────────────────────────────────────────────────────────┐
+         │   core (drawn)                           corebias: Mn, Miller capacitor,        │
+   startup ─kick─► ng ─ Mn ─► Pd ─ pg ─► P1 P2 P3 P4 P5   cascode bias resistor, ibias diode
+         │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
+         │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► Rf + 128-tap string + tap mux ─► buffer ─► vptat
+         │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated) ───────────────────► buffer ─► vb
+         │    │   └── vr ◄── Rpt ◄── ve ── Q1 (64 x Nx=8), diode ◄┘  │
+         │    └────── va ◄──────────────── Q2 (64 x Nx=1), diode ◄───┘
+   vss ──┴────────────────────────────────────────────────────────────────────────────────
+   trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
+
+The core (Q1, Q2, Q3, Qd and the cascoded PMOS mirror) is drawn common-centroid, 233 x 141 um
+(``doc/core_layout.png``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vss
+     - supply
+     - 0 V
+     - ground and substrate
+   * - trim6 .. trim0
+     - input
+     - vdd CMOS, static
+     - trim code, two's complement, all low is the nominal code; an open pin reads 0
+   * - vb
+     - output
+     - 0.539 to 0.703 V from -20 to 85 C (tt, slow_cold, fast_hot)
+     - buffered VB for the ADC's sampling capacitor
+   * - vptat
+     - output
+     - 0.492 to 0.711 V at the nominal code from -20 to 85 C; about 6.6% less or more at the ends of the code range
+     - buffered VPTAT for the ADC's sampling capacitor
+
+The output levels come from the generator run of the model bench (``make model-samples``, which runs the model
+bench at the three corners) on the extracted core, before trim.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Source
+   * - Supply
+     - 3.0 to 3.6 V
+     - specification; every corner of sign-off sits at one end (tt 3.3 V)
+   * - Die temperature
+     - -20 to 85 C
+     - specification
+   * - Load on each output
+     - 0.5 to 3 pF for a phase margin of at least 60 deg at every corner; 4 pF leaves 57.8 to 59.2 deg at fast_hot
+     - ``make buffer-loads`` (doc/buffer_loads.rst), extracted core
+   * - Trim pin held high
+     - draws 0.83 uA (slow_cold) to 1.60 uA (fast_hot), 1.17 uA at tt
+     - ``make pin-current``, extracted core
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification's limits file, from the whole sign-off run (``bash .ci/run`` on a fresh clone, which
+runs ``signoff run signoff/tsense.toml``). The core is the extracted netlist of the drawn core and every other block
+its schematic. "Typ" is the tt corner; "min" and "max" span the three corners and, where a row is sampled, 10 or 30
+fixed-seed mismatch samples. "Before trim" is the nominal code, "after trim" the code of the one-point trim at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Trim
+   * - trimmed_error (C)
+     - 0.071
+     - 0.007
+     - 0.711
+     - at most 2.0
+     - after
+   * - untrimmed_error at 27 C (C)
+     - -3.70
+     - 0.001
+     - 1.50
+     - -7 to 7
+     - before
+   * - untrimmed_error_stretch, -20 to 85 C (C)
+     - 0.11
+     - 0.007
+     - 4.04 (missed)
+     - at most 3 (stretch)
+     - before
+   * - trim_span, each way (C)
+     - 10.48
+     -
+     - 10.87
+     - at least 10
+     -
+   * - trim_step (C)
+     - 0.182
+     -
+     - 0.189
+     - at most 0.2
+     -
+   * - supply_shift, 3.0 to 3.6 V (C)
+     - 0.0002
+     -
+     - 0.0059
+     - at most 0.5
+     - before
+   * - supply_current (uA)
+     -
+     - 32.3
+     -
+     - at most 45
+     -
+   * - startup_settle (us)
+     - 18.6
+     -
+     - 53.4
+     - at most 100
+     - before
+   * - vce_max of any npn13G2 (V)
+     - 0.54
+     -
+     - 0.72
+     - at most 1.5
+     -
+   * - ptat_startup, ramps and release (us)
+     - 37.2
+     -
+     - 47.5
+     - at most 100
+     -
+   * - sampling_settle, 2 pF switched in (us)
+     - 0.88
+     -
+     - 1.38
+     - at most 2
+     - before
+   * - core_loop_pm (deg)
+     - 58.7
+     -
+     - 70.1
+     - at least 45
+     -
+   * - buffer_pm, 2 pF (deg)
+     - 69.2
+     -
+     - 91.9
+     - at least 60
+     -
+   * - ota_offset, sigma of 30 samples (mV)
+     -
+     - 0.232
+     -
+     - at most 0.3
+     -
+   * - vb_spread_ratio, HBT corners (stretch)
+     -
+     - 1.96
+     -
+     - at least 1.8
+     -
+   * - model_agreement (C)
+     - 0.069
+     -
+     - 0.080
+     - at most 0.3
+     - both
+
+model_agreement compares the Verilog-A model with the transistors over the 1 C sweeps at the nominal code and at
+the trim code, at each corner. Its figures come from the model bench (``signoff sim signoff/tsense.toml model``,
+run by ``make model-samples``), on the extracted core.
+
+Over 1000 mismatch samples a corner the model gives the distributions in ``doc/model_samples.rst`` (model), and the
+transistors' own 100-seed run at slow_cold and fast_hot is in ``doc/trim_seeds.rst`` (extracted core): trimmed
+error worst 0.815 C, untrimmed error worst 5.31 C at 27 C. ``doc/error_budget.rst`` splits the error into its
+shares (model).
+
+Noise
+-----
+
+An estimate from ngspice .noise (``make noise``, doc/noise.rst, extracted core, nominal code), integrated from 1 Hz
+to each buffer's closed-loop bandwidth (1.5 to 2.6 MHz). It leaves out the ADC's sampling noise and supply noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - tt
+     - slow_cold
+     - fast_hot
+   * - vb (uV rms)
+     - 127
+     - 105
+     - 159
+   * - vptat (uV rms)
+     - 213
+     - 178
+     - 261
+   * - one reading (C rms)
+     - 0.069
+     - 0.063
+     - 0.079
+
+The poly resistors do make noise in the kit's models (a lone rppd or rhigh unit gives sqrt(4kTR)). They carry 7% of
+the vb noise power and 16 to 18% of the vptat noise power.
+
+Conversion and trim
+-------------------
+
+The ADC reports both outputs, and the reading is
+
+::
+
+   mu = VPTAT / (VB + VPTAT)
+   T  = A mu + B + C mu^2,   A = 611.0429,  B = -283.1394,  C = 64.60845
+
+A, B and C are fitted by ``make fit`` on the typical sweep of the extracted core at the nominal code (largest
+residual 0.0073 C, ``tsense/coefficients.spice``). The one-point trim at 27 C goes as follows:
+
+1. Hold the die at 27 C and apply each code in turn through the pins, letting each output settle (2 us after the
+   sampling capacitor is switched in).
+2. Convert each reading and keep the code whose reading lies closest to 27 C. The code is monotonic in the reading,
+   so a search may stop once the tried codes bracket 27 C (``tsense/trim.py`` reads code 0 and both ends, then a
+   window of five codes around the estimate).
+3. Tie the pins to that code for the life of the part.
+
+One code step moves the reading by at most 0.19 C, and the trim reaches at least 10.48 C each way from the nominal
+code.
+
+Caveats
+-------
+
+- Qd runs saturated (collector and emitter on vss), outside the npn13G2 model card's stated Vce range of 0.4 to
+  2.0 V, and every HBT runs below the card's stated Vbe range of 0.65 to 0.96 V over most of the temperature range
+  (Q1 down to 0.407 V at fast_hot and 85 C; ``make vbe-range``, doc/vbe_range.rst). The reading relies on the
+  model's behaviour where it was not fitted to measurement. The PTAT share (vr - ve)/((kT/q) ln 8) rises from
+  1.016 at -20 C to 1.034 at 85 C at every corner, and the typical fit absorbs it.
+- VB leans on Qd's parasitic base current IBENP, which no HBT corner of the kit moves. With Qd's IBENP halved, VB
+  moves +3.76 mV, the untrimmed reading -1.00 C and the trimmed error reaches 0.65 C. With it doubled, VB moves
+  -7.31 mV, the untrimmed reading +1.96 C and the trimmed error reaches 1.38 C at 85 C (``make qd-sensitivity``,
+  doc/qd_sensitivity.rst, extracted core at tt). The doubled case's convergence trouble is numerical, not a second
+  equilibrium.
+- Part of the VB spread reduction is dilution: Qd draws 0.40 to 0.54 of Ipt at the HBT corners, mostly as IBENP,
+  which does not follow the corners. VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place
+  (vb_spread bench of the whole sign-off run).
+- The untrimmed error over the whole range (the stretch row) is missed at slow_cold (4.04 C against 3 C). The trim
+  removes it.
+
+Plots
+-----
+
+``make plots`` draws the plots of ``doc/plots/`` from simulation data (doc/plots.rst names the run of each):
+trimmed and untrimmed error against temperature over corners and samples, the trim transfer curve, VB with and
+without Qd over the HBT corners, a power-up waveform, a sampling waveform and the drawn core.
+
+.. image:: plots/errors.png
+.. image:: plots/trim_transfer.png
+.. image:: plots/vb_temperature.png

@@ -47,6 +47,19 @@ The ADC reports both outputs, and the reading is
 
 with A, B and C in `tsense/coefficients.spice`, fitted by `make fit` on the typical sweep of the extracted core at the
 nominal code. The one-point trim at 27 C picks the code whose reading lies closest to 27 C (`tsense/trim.py`).
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every row with its source, the
+trim procedure for the integrator and the caveats.
+
+## Model
+
+`model/tsense.va` is a Verilog-A model of the whole IP for OpenVAF. It reads like the circuit's equations: the PTAT
+loop holds the Vbe difference of Q2 and Q1 (each group a count of units, each unit its own fitted law) minus the
+OTA's offset across Rpt, the mirror copies that current into Rf (ten Rpt stacks) and the taps that the pins select,
+and Q3 carries what Qd leaves of P3's current. Each block's error is a parameter (group area errors, mirror
+ratios, resistor ratios and temperature coefficients, the OTA's and each buffer's offset). The model bench
+(`benches/model.py`) fits the unit laws, resistors, mirror ratios and offsets at each corner from unit runs and a
+generator run of the extracted core, then runs the model and the transistors through the same trim search and 1 C
+sweeps; the largest difference of their readings is the model_agreement row.
 
 ## Results
 
@@ -77,7 +90,7 @@ these rows, because every block but the core is a schematic.
 | buffer_pm | at least 60 deg | 69.2 deg | fast_hot | |
 | ota_offset | sigma at most 0.3 mV | 0.232 mV | tt, 30 samples | |
 | vb_spread_ratio (stretch) | at least 1.8 | 1.96 | tt, HBT typ, bcs and wcs | |
-| model_agreement | at most 0.3 C | not built | | |
+| model_agreement | at most 0.3 C | 0.080 C | fast_hot | both |
 
 ptat_startup is the later of the supply ramp and the release of the PTAT generator from its held zero-current state
 (the hold-and-release case of `benches/ptat_startup.sp`). The planted start-up fault (the kick wired to va,
@@ -124,10 +137,11 @@ reason, and SIGNOFF FAIL means that something failed that is not listed. Two con
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/tsense.toml` | models | every row of the specification (`signoff/tsense.limits.toml`, a copy of the locked limits) at tt, slow_cold and fast_hot, on the extracted core with the other blocks as schematics, and the planted start-up fault |
+| `signoff/tsense.toml` | models | every row of the specification (`signoff/tsense.limits.toml`, a copy of the locked limits) at tt, slow_cold and fast_hot, on the extracted core with the other blocks as schematics, the Verilog-A model against the transistors, and the planted start-up and Rf-unit faults |
 | `signoff/core.toml` | analog | the drawn core: DRC, LVS, extraction, its own row (the PTAT resistor voltage over (kT/q) ln 8 on the extracted netlist) and the planted centroid fault |
 
-The model is not built yet, so the verdict of `signoff/tsense.toml` is SIGNOFF OPEN.
+Stretch rows are printed and gate nothing; the one that is missed (untrimmed_error_stretch) stands in
+`signoff/pending` with its figure.
 
 Our own layout check (`make layout-check`, `layout/check.py`) measures LU.b, the wide-metal spacing rules, the
 centroid of each matched group (Q1 against Q2, Q3 and Qd, and P1 against P2 and P4) from the drawn shapes and
@@ -135,7 +149,7 @@ their wiring, and the npn13g2 instances and their nx on each net of the extracte
 
 ## Running
 
-The machine needs ngspice and KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, `signoff`, GNU
+The machine needs ngspice and KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen, OpenVAF, `signoff`, GNU
 make and Python 3 with the packages in `requirements.txt`. On a fresh machine:
 
     python3 -m pip install -r requirements.txt && make sweep    # typical reading sweep, before and after trim
@@ -153,14 +167,23 @@ These targets run outside CI and write the records named beside them:
 | `make trim-seeds` | doc/trim_seeds.rst, the trim bench over 100 mismatch samples at slow_cold and fast_hot |
 | `make qd-sweep` | Icd/Ipt and VB against the sizes of Qd and Q3 at the HBT corners (printed) |
 | `make fit` | tsense/coefficients.spice, the conversion refitted on the typical sweep of the extracted core |
+| `make model-samples` | doc/model_samples.rst, the model bench at every corner, then the model over 1000 mismatch samples a corner |
+| `make budget` | doc/error_budget.rst, the error split into its shares (after `make model-samples`) |
+| `make qd-sensitivity` | doc/qd_sensitivity.rst, Qd's IBENP, IBEIP and IBEN at x0.5 and x2 |
+| `make vbe-range` | doc/vbe_range.rst, each HBT's Vbe against the model card's range |
+| `make buffer-loads` | doc/buffer_loads.rst, the buffers' phase margin from 0.5 to 4 pF |
+| `make noise` | doc/noise.rst, the noise of each output and of one reading, from .noise |
+| `make pin-current` | the current into a trim pin held high (printed) |
+| `make plots` | doc/plots/ and doc/plots.rst, the datasheet's plots |
 | `make layout-png` | doc/core_layout.png |
 
 | Folder | Holds |
 |---|---|
 | cells/ | one block a file; `core.spice` and `trim.spice` are generated by the scripts beside them (`core_gen.py` reads the hand-written `core_template.spice`) |
 | layout/ | `core.py`, which draws the core, and `check.py`, our own layout check |
+| model/ | `tsense.va`, the Verilog-A model (OpenVAF; `make model`) |
 | benches/ | ngspice decks and the command benches of the sign-off rows, and the crossing corners |
 | tsense/ | the conversion, the trim procedure and the benches' measurements, and the records made outside CI |
 | signoff/ | the sign-off configurations, the copy of the locked limits, and the open items |
 | tests/ | pytest cases; `cases/` holds the inputs we wrote, `faults/` the planted faults |
-| doc/ | design review table, design notes, crossings, 100-seed trim run, layout picture |
+| doc/ | datasheet, design review table, design notes, error budget, records of the runs outside CI, plots |
