@@ -115,3 +115,11 @@ def test_model_follows_its_equations(tmp_path, code):
     ipt = vt * math.log(64) / 27.5e3
     assert vptat == pytest.approx(ipt * (10 * 27.5e3 + (64 + code) * 300), rel=2e-5)
     assert vb == pytest.approx(vt * math.log(ipt / 4 / 1e-17), rel=2e-5)
+
+
+def test_a_trim_deck_on_the_model_drops_the_transistor_top():
+    from benches import trim
+    text = trim.deck("model deck", 3.3, ["op"], header=[".model tsense_card tsense", ".subckt tsense a b", ".ends tsense"])
+    assert text.count(".subckt tsense") == 1
+    assert ".model tsense_card tsense" in text
+    assert "xdut vdd 0" in text

@@ -18,6 +18,7 @@ CORNERS = {
     "fast_hot": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=3.6, seed=103),
 }
 SAMPLES = 1000
+CHUNK = 500
 COPIES = {"devices": 200, "buffer": 100, "ota": 100}
 # A deck of 100 followers took 320 s against 3 s for one of 10, so the OTA runs ten to a deck
 BATCH = {"devices": 200, "buffer": 100, "ota": 10}
@@ -252,7 +253,14 @@ def readings(path, count, coefficients, sweep):
 
 def errors(cards, vdd, coefficients, osdi, folder):
     """{quantity: array over the cards}: after trim the largest error of the 1 C sweep and the signed errors at
-    -20 and 85 C, before trim the signed error at 27 C and the largest error of the sweep."""
+    -20 and 85 C, before trim the signed error at 27 C and the largest error of the sweep. The cards run
+    CHUNK to a deck, since the time of one deck grows faster than its size."""
+    parts = [chunk_errors(cards[start:start + CHUNK], vdd, coefficients, osdi, folder)
+             for start in range(0, len(cards), CHUNK)]
+    return {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
+
+
+def chunk_errors(cards, vdd, coefficients, osdi, folder):
     count = len(cards)
     spice.run(code_deck(cards, osdi, vdd), folder, "codes", minutes=60)
     steps, at_27 = readings(folder / "codes.txt", count, coefficients, "v-sweep")
