@@ -140,7 +140,9 @@ reason, and SIGNOFF FAIL means that something failed that is not listed. Two con
 | `signoff/tsense.toml` | models | every row of the specification (`signoff/tsense.limits.toml`, a copy of the locked limits) at tt, slow_cold and fast_hot, on the extracted core with the other blocks as schematics, the Verilog-A model against the transistors, and the planted start-up and Rf-unit faults |
 | `signoff/core.toml` | analog | the drawn core: DRC, LVS, extraction, its own row (the PTAT resistor voltage over (kT/q) ln 8 on the extracted netlist) and the planted centroid fault |
 
-Stretch rows are printed and gate nothing; the one that is missed (untrimmed_error_stretch) stands in
+The IP holds no synthesised logic: the static trim code is decoded by the transistor mux of the trim cell, so the
+specification's logic checks (logic, Liberty, timing arcs) have nothing to judge and are reported as not
+applicable. Stretch rows are printed and gate nothing; the one that is missed (untrimmed_error_stretch) stands in
 `signoff/pending` with its figure.
 
 Our own layout check (`make layout-check`, `layout/check.py`) measures LU.b, the wide-metal spacing rules, the
