@@ -201,8 +201,8 @@ fixed-seed mismatch samples. "Before trim" is the nominal code, "after trim" the
      - both
 
 model_agreement compares the Verilog-A model with the transistors over the 1 C sweeps at the nominal code and at
-the trim code, at each corner. Its figures come from the model bench (``signoff sim signoff/tsense.toml model``,
-run by ``make model-samples``), on the extracted core.
+the trim code, at each corner, on the extracted core. ``make model-samples`` runs the same bench again for the
+model's cards and gave the same figures.
 
 Over 1000 mismatch samples a corner the model gives the distributions in ``doc/model_samples.rst`` (model), and the
 transistors' own 100-seed run at slow_cold and fast_hot is in ``doc/trim_seeds.rst`` (extracted core): trimmed

@@ -136,4 +136,4 @@ its own benches. Each finding is a case that was shown.
      - minor
      - trim_range takes every code in one DC sweep in Gray order, one pin changing a step, with fresh points as
        the fallback: 99 to 109 s a corner on the extracted core against 589 s
-     - the whole CI run on a fresh clone with the extracted core: 1375 s; bench times of that run in the README
+     - the whole CI run on a fresh clone with the extracted core and the model bench: 1555 s; bench times of that run in the README

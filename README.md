@@ -95,6 +95,9 @@ these rows, because every block but the core is a schematic.
 ptat_startup is the later of the supply ramp and the release of the PTAT generator from its held zero-current state
 (the hold-and-release case of `benches/ptat_startup.sp`). The planted start-up fault (the kick wired to va,
 `tests/faults/startup_kick.patch`) was caught in the same run: 12 of 12 ptat_startup runs gave no settle time.
+The planted Rf fault (one rppd unit of Rf left out, `tests/faults/rf_unit.patch`) was caught by model_agreement
+at 1.41 to 1.44 C, while the trim alone would have hidden it. `signoff run signoff/tsense.toml` ended SIGNOFF PASS
+(16 of 16 rows met, both faults caught); the missed stretch row is printed and stands in `signoff/pending`.
 
 `signoff run signoff/core.toml` in the same run ended SIGNOFF PASS: DRC clean, LVS matched, the extracted netlist
 simulated for ptat_ratio (the PTAT resistor voltage over (kT/q) ln 8, 1.005 to 1.045) at 1.0155 (slow_cold) to
@@ -105,29 +108,32 @@ schematic.
 
 Records made outside CI on the same extracted core: the six crossings (`doc/crossings.rst`, 42 figures, all met) and
 the 100-seed trim run (`doc/trim_seeds.rst`: trimmed error worst 0.82 C, untrimmed error worst 5.31 C at 27 C over
-200 runs).
+200 runs). The model over 1000 mismatch samples a corner (`doc/model_samples.rst`, model) gives a trimmed error
+worst of 0.91 C and an untrimmed sigma of 1.73 to 1.81 C at 27 C, and the error budget (`doc/error_budget.rst`,
+model) splits these into their shares.
 
 Qd draws 0.458, 0.396 and 0.538 of Ipt at the HBT typ, bcs and wcs corners (vb_spread bench of the same run, on the
 extracted core), and VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place. Part of this reduction is dilution: Icd
 is mostly the model card's IBENP, which no HBT corner moves.
 
 Wall time of each bench run in the same sign-off run, from the bench's command line to its log, while eight
-single-threaded runs shared eight cores. The whole CI run took 1375 s (22.9 minutes): `signoff/tsense.toml`'s spec
-check 1127 s and its fault 206 s.
+single-threaded runs shared eight cores. The whole CI run took 1555 s (25.9 minutes): `signoff/tsense.toml`'s spec
+check 1227 s and its two faults 264 s.
 
 | Bench | Runs | Median (s) | Longest (s) |
 |---|---|---|---|
-| trim | 33 | 97 | 110 |
-| trim_range | 3 | 99 | 109 |
-| supply | 3 | 7 | 33 |
-| idd | 1 | 31 | 31 |
-| startup | 12 | 65 | 662 (slow_cold, -20 C, 1 ms ramp) |
-| ptat_startup | 12 | 80 | 233 |
-| sampling | 3 | 56 | 195 |
-| loop_core | 3 | 27 | 28 |
-| loop_buffer | 3 | 29 | 59 |
-| ota_offset | 30 | 6 | 7 |
-| vb_spread | 1 | 58 | 58 |
+| trim | 33 | 104 | 126 |
+| trim_range | 3 | 110 | 116 |
+| supply | 3 | 9 | 34 |
+| idd | 1 | 37 | 37 |
+| startup | 12 | 73 | 714 (slow_cold, -20 C, 1 ms ramp) |
+| ptat_startup | 12 | 81 | 245 |
+| sampling | 3 | 66 | 220 |
+| loop_core | 3 | 31 | 38 |
+| loop_buffer | 3 | 36 | 67 |
+| ota_offset | 30 | 7 | 10 |
+| vb_spread | 1 | 72 | 72 |
+| model | 3 | 247 | 255 |
 
 ## Sign-off
 
