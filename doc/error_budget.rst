@@ -20,7 +20,7 @@ We split two kinds of share:
 
 Each share is given for the error before trim at 27 C (nominal code) and for the signed error after the one-point
 trim at both ends of the range, where the trimmed error is largest. The run is ``make budget``, after
-``make model-samples``.
+``make model-samples``; it took 3.2 minutes.
 
 .. TABLE FROM THE RUN
 
@@ -228,6 +228,45 @@ trim at both ends of the range, where the trimmed error is largest. The run is `
      - +0.210; sigma 0.180
      - -0.367; sigma 0.186
 
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Untrimmed sigma at 27 C (C)
+     - Stretch worst of 500 (C)
+     - Stretch yield
+     - All 30 pass
+   * - as built
+     - 1.805
+     - 5.79
+     - 88.6%
+     - 2.6%
+   * - rhigh units of 4 times the area
+     - 1.684
+     - 5.46
+     - 90.4%
+     - 4.8%
+   * - OTA pair and load of twice the area
+     - 1.730
+     - 5.54
+     - 89.2%
+     - 3.2%
+   * - buffer pairs and mirrors of 4 times the area
+     - 1.761
+     - 5.54
+     - 89.4%
+     - 3.5%
+   * - all three above
+     - 1.555
+     - 4.85
+     - 93.0%
+     - 11.3%
+   * - all three and 128 instances each of Q1 and Q2
+     - 1.213
+     - 4.82
+     - 98.4%
+     - 61.6%
+
 .. END OF TABLE
 
 Reading the budget
@@ -249,4 +288,8 @@ The untrimmed stretch row (3 C over the whole range before trim) is out of reach
 mismatch alone has a sigma of 1.28 to 1.35 C at 27 C, and the largest of 30 samples of such a spread is about 2.4
 sigma (3.1 to 3.2 C) before any other share or the temperature slope is added. Only more instances of Q1 and Q2
 shrink it, as 1/sqrt(N), so the stretch row would need at least twice the 64 instances of each in a redrawn core.
-No schematic change to the OTA, the buffers or the resistors can reach it, and none was made.
+The second table of the run weighs the design options on the model at slow_cold, each by scaling the sigma of its
+source as its area or count would (none of them is built). Each schematic option alone gains little, and all
+three together lift the chance that all 30 samples of the sign-off run meet 3 C from 2.6% to 11%. Doubling Q1 and
+Q2 as well takes it to 62%, so even a redrawn core leaves the stretch row at even odds. No circuit was changed for
+it.

@@ -30,3 +30,17 @@ def test_largest_share_by_size_in_either_order():
     assert budget.largest({"b": -2.0, "a": 0.5}) == "b"
     with pytest.raises(SpiceError):
         budget.largest({})
+
+
+def test_options_scale_only_known_spreads():
+    assert budget.option_spread({"ota_sigma": 2e-4, "buffer_sigma": 1e-3}, {"buffer_sigma": 0.5}) == \
+        {"ota_sigma": 2e-4, "buffer_sigma": 5e-4}
+    with pytest.raises(SpiceError):
+        budget.option_spread({"ota_sigma": 2e-4}, {"rhigh_sigma": 0.5})
+
+
+def test_every_sample_must_pass():
+    assert budget.all_pass(0.9, 30) == pytest.approx(0.0424, rel=1e-2)
+    assert budget.all_pass(1.0) == 1.0
+    with pytest.raises(SpiceError):
+        budget.all_pass(1.2)

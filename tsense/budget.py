@@ -86,6 +86,62 @@ def corner_budget(corner, typical, card, spread, coefficients, osdi, folder):
     return result
 
 
+# DESIGN OPTIONS FOR THE STRETCH ROW
+# Each option scales the sigma of one source as its area or count would (Pelgrom: sigma over the square root of the
+# area), evaluated on the model at one corner; none of them is built.
+OPTIONS = {
+    "as built": ({}, {}),
+    "rhigh units of 4 times the area": ({"rhigh_sigma": 0.5}, {}),
+    "OTA pair and load of twice the area": ({"ota_sigma": 2 ** -0.5}, {}),
+    "buffer pairs and mirrors of 4 times the area": ({"buffer_sigma": 0.5}, {}),
+    "all three above": ({"rhigh_sigma": 0.5, "ota_sigma": 2 ** -0.5, "buffer_sigma": 0.5}, {}),
+    "all three and 128 instances each of Q1 and Q2": ({"rhigh_sigma": 0.5, "ota_sigma": 2 ** -0.5, "buffer_sigma": 0.5},
+                                                      {"q1": 128, "q2": 128}),
+}
+OPTION_CORNER = "slow_cold"
+STRETCH_SAMPLES = 30
+
+
+def option_spread(spread, scales):
+    if any(key not in spread for key in scales):
+        raise SpiceError(f"an option scales an unknown spread: {sorted(set(scales) - set(spread))}")
+    return {key: value * scales.get(key, 1.0) for key, value in spread.items()}
+
+
+def all_pass(fraction, samples=STRETCH_SAMPLES):
+    """The chance that every one of the sign-off run's samples meets a limit that one sample meets with fraction."""
+    if not 0 <= fraction <= 1:
+        raise SpiceError(f"a yield of {fraction} is not a fraction")
+    return fraction**samples
+
+
+def options(card, spread, coefficients, osdi, folder):
+    """{option: (untrimmed sigma at 27 C, stretch worst, stretch yield)} over SAMPLES draws at OPTION_CORNER."""
+    cards, names = [], []
+    for name, (scales, counts) in OPTIONS.items():
+        rng = np.random.default_rng(montecarlo.CORNERS[OPTION_CORNER]["seed"])
+        groups = dict(montecarlo.GROUPS, **counts)
+        cards += [montecarlo.draw(card, option_spread(spread, scales), rng, groups=groups) for _ in range(SAMPLES)]
+        names.append(name)
+    found = montecarlo.errors(cards, montecarlo.CORNERS[OPTION_CORNER]["vdd"], coefficients, osdi, folder)
+    result = {}
+    for index, name in enumerate(names):
+        part = slice(index * SAMPLES, (index + 1) * SAMPLES)
+        stretch = found["untrimmed_error_stretch"][part]
+        result[name] = (float(np.std(found["untrimmed_error"][part], ddof=1)), float(np.max(stretch)),
+                        float(np.mean(stretch <= montecarlo.LIMITS["untrimmed_error_stretch"])))
+    return result
+
+
+def option_table(result):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Option", "     - Untrimmed sigma at 27 C (C)",
+             f"     - Stretch worst of {SAMPLES} (C)", "     - Stretch yield", f"     - All {STRETCH_SAMPLES} pass"]
+    for name, (sigma, worst, share) in result.items():
+        lines += [f"   * - {name}", f"     - {sigma:.3f}", f"     - {worst:.2f}", f"     - {100 * share:.1f}%",
+                  f"     - {100 * all_pass(share):.1f}%"]
+    return lines
+
+
 def table(budgets):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Share", "     - Corner", "     - Before trim, 27 C (C)",
              "     - After trim, -20 C (C)", "     - After trim, 85 C (C)"]
@@ -125,8 +181,12 @@ def main(arguments):
         for quantity in QUANTITIES:
             systematic, random = budgets[corner][quantity][:2]
             print(f"{corner} {quantity}: largest systematic {largest(systematic)}, largest random {largest(random)}")
-    records.write_table(NOTE, table(budgets))
-    for line in table(budgets):
+    folder = OUT / "options"
+    folder.mkdir(parents=True, exist_ok=True)
+    spread = json.loads((montecarlo.OUT / OPTION_CORNER / "spread.json").read_text())
+    found = options(cards[OPTION_CORNER], spread, coefficients, model.compile_model(folder), folder)
+    records.write_table(NOTE, [*table(budgets), "", *option_table(found)])
+    for line in [*table(budgets), "", *option_table(found)]:
         print(line)
     print(f"budget took {(time.time() - started) / 60:.1f} minutes")
     return 0

@@ -140,11 +140,11 @@ def spreads(tables):
 SOURCES = ("hbt", "mirror", "resistor", "ota", "buffer_vb", "buffer_vptat")
 
 
-def draw(card, spread, rng, sources=SOURCES):
+def draw(card, spread, rng, sources=SOURCES, groups=GROUPS):
     """One sample's card: every HBT instance, mirror unit and resistor unit drawn, and each block's offset. A source
     left out of sources keeps its nominal value, though its draws are still taken so that the others do not move."""
     values = dict(card)
-    for name, count in GROUPS.items():
+    for name, count in groups.items():
         area = float(np.mean(rng.normal(1.0, HBT_AREA_SIGMA, count)))
         values[f"{name}_area"] = area if "hbt" in sources else 1.0
     mirror = {}
