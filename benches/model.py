@@ -8,7 +8,6 @@ from benches import trim
 from tsense import reading, spice, testbench
 from tsense.spice import ROOT
 
-BOLTZMANN_OVER_Q = 8.617333e-5
 TNOM = 300.15
 SOURCE = ROOT / "model" / "tsense.va"
 BLOCK_TEMPERATURES = np.arange(-20.0, 86.0, 5.0)
@@ -25,12 +24,18 @@ UNITS = {
     "qd": ("npn13G2 Nx=8", "saturated", 5e-9, 60e-9),
 }
 RESISTOR_CURRENT = 2e-6
-GENERATOR_OUTPUTS = ["v(va)", "v(vr)", "v(ve)", "v(vbcore)", "v(vb)", "v(tap)", "v(vptat)", "i(vqd)", "i(viptat)",
-                     "i(vrpt)"]
+# Generator quantities and their vectors in the probed top
+GENERATOR_OUTPUTS = {"va": "v(xdut.va)", "vr": "v(xdut.vr)", "ve": "v(xdut.ve)", "vbcore": "v(xdut.vbcore)",
+                     "vb": "v(vb)", "tap": "v(xdut.tap)", "vptat": "v(vptat)", "icd": "i(v.xdut.vqd)",
+                     "iptat": "i(v.xdut.viptat)", "irpt": "i(v.xdut.vrpt)"}
+# Ammeters put into the top: each replaces a net on one instance line by a new net behind a zero-volt source
+PROBES = (("xcore", 9, "vbcore", "qd_probe", "vqd vbcore qd_probe dc 0"),
+          ("xcore", 10, "iptat", "iptat_core", "viptat iptat_core iptat dc 0"),
+          ("xrptat", 1, "vr", "vr_rpt", "vrpt vr vr_rpt dc 0"))
 
 
 def thermal_voltage(kelvin):
-    return BOLTZMANN_OVER_Q * np.asarray(kelvin, dtype=float)
+    return trim.BOLTZMANN_OVER_Q * np.asarray(kelvin, dtype=float)
 
 
 # UNIT RUN
@@ -130,25 +135,37 @@ def unit_laws(columns):
 
 # GENERATOR RUN
 
+def probed_top(top):
+    """The top with an ammeter on Qd's port, on iptat and on the current into Rpt."""
+    lines = top.split("\n")
+    for instance, position, net, probe, source in PROBES:
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words and words[0].lower() == instance:
+                if words[position] != net:
+                    raise spice.SpiceError(f"the top's {instance} has {words[position]} where {net} was expected")
+                words[position] = probe
+                lines[index] = " ".join(words)
+                lines.insert(index + 1, source)
+                break
+        else:
+            raise spice.SpiceError(f"the top has no instance {instance}")
+    return "\n".join(lines)
+
+
 def generator_deck(vdd):
     """The whole top at the nominal code with ammeters at the core's ports, over temperature."""
-    pins = " ".join(testbench.PINS)
-    lines = ["* the PTAT generator at the nominal code, with its neighbours", *testbench.header_lines(), "",
-             "* SUPPLY AND PINS", f"vsupply supply 0 dc {vdd}", "rsupply supply vdd 2",
-             *[f"r{pin} {pin} 0 10k" for pin in testbench.PINS], "",
-             "* THE TOP, WITH AMMETERS ON IPTAT, QD AND RPT",
-             "xcore vdd 0 pg pc va vr ve vbcore qd iptat_core ibias core", "vqd vbcore qd dc 0",
-             "viptat iptat_core iptat dc 0", "vrpt vr vr_rpt dc 0",
-             "xcorebias 0 ng pg pc ibias corebias", "xrptat vr_rpt ve 0 rptat", "xota vdd 0 va vr ng ibias ota",
-             "xstartup vdd 0 va ng startup", f"xtrim vdd 0 iptat tap {pins} trim",
-             "xbufvb vdd 0 vbcore vb vb ibias buffer", "xbufvptat vdd 0 tap vptat vptat ibias buffer"]
-    lines += [f"xwire_{node} {node} 0 cparasitic c={load}" for node, load in
-              (("va", "20f"), ("vr", "20f"), ("ve", "20f"), ("ibias", "60f"), ("iptat", "30f"), ("tap", "30f"),
-               ("vbcore", "30f"), ("vb", "50f"), ("vptat", "50f"))]
-    lines += ["cvb vb 0 2p", "cvptat vptat 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc temp {BLOCK_TEMPERATURES[-1]:g} {BLOCK_TEMPERATURES[0]:g} -5",
-              "wrdata generator.txt " + " ".join(GENERATOR_OUTPUTS), ".endc", ".end"]
+    lines = ["* the PTAT generator at the nominal code, with its neighbours", *testbench.header_lines(),
+             probed_top(spice.top_cell()), *testbench.circuit(vdd, top=False), ".control", "set wr_singlescale",
+             "set wr_vecnames", f"dc temp {BLOCK_TEMPERATURES[-1]:g} {BLOCK_TEMPERATURES[0]:g} -5",
+             "wrdata generator.txt " + " ".join(GENERATOR_OUTPUTS.values()), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def generator_table(path):
+    """The generator sweep's columns under the names of GENERATOR_OUTPUTS."""
+    columns = spice.table(path, ["temp-sweep", *GENERATOR_OUTPUTS.values()])
+    return {"temp-sweep": columns["temp-sweep"], **{name: columns[vector] for name, vector in GENERATOR_OUTPUTS.items()}}
 
 
 def fit_line(values, kelvin):
@@ -163,15 +180,15 @@ def generator_parameters(columns, laws):
     if celsius.size != BLOCK_TEMPERATURES.size or not np.allclose(np.sort(celsius), BLOCK_TEMPERATURES):
         raise spice.SpiceError("the generator sweep does not hold the block temperatures")
     kelvin = celsius + 273.15
-    trim.check_running(celsius, columns["v(vr)"], columns["v(ve)"], "generator sweep")
-    i2 = columns["i(vrpt)"]
-    icd = columns["i(vqd)"]
-    iq3 = 4 * unit_current(laws["q3"], columns["v(vbcore)"], kelvin)
+    trim.check_running(celsius, columns["vr"], columns["ve"], "generator sweep")
+    i2 = columns["irpt"]
+    icd = columns["icd"]
+    iq3 = 4 * unit_current(laws["q3"], columns["vbcore"], kelvin)
     result = {}
-    for name, values in (("m3", (iq3 + icd) / i2), ("m4", columns["i(viptat)"] / i2),
-                         ("vos_ota", columns["v(va)"] - columns["v(vr)"]),
-                         ("vos_vb", columns["v(vb)"] - columns["v(vbcore)"]),
-                         ("vos_vptat", columns["v(vptat)"] - columns["v(tap)"])):
+    for name, values in (("m3", (iq3 + icd) / i2), ("m4", columns["iptat"] / i2),
+                         ("vos_ota", columns["va"] - columns["vr"]),
+                         ("vos_vb", columns["vb"] - columns["vbcore"]),
+                         ("vos_vptat", columns["vptat"] - columns["tap"])):
         result[name], result[f"{name}_tc"] = fit_line(values, kelvin)
     return result
 
@@ -260,7 +277,7 @@ def agreement(model, transistors):
 
 
 def trimmed_error(sweep):
-    return max(abs(value - celsius) for celsius, value in sweep.items())
+    return reading.worst_error(list(sweep.values()), list(sweep))[0]
 
 
 def main():
@@ -271,7 +288,7 @@ def main():
     spice.run(unit_deck(), folder, "units")
     laws = unit_laws(spice.table(folder / "units.txt", ["v(step)", *[f"v({name})" for name in [*UNITS, "rpt", "ru"]]]))
     spice.run(generator_deck(vdd), folder, "generator")
-    measured = generator_parameters(spice.table(folder / "generator.txt", ["temp-sweep", *GENERATOR_OUTPUTS]), laws)
+    measured = generator_parameters(generator_table(folder / "generator.txt"), laws)
     values = card_values(laws, measured)
     header = model_header(values, compile_model(folder))
     (folder / "tsense_card.txt").write_text("".join(f"{name} = {value:.10g}\n" for name, value in values.items()))

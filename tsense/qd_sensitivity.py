@@ -162,9 +162,7 @@ def run_case(case):
 
 
 def cpu_seconds():
-    """CPU time of this process and of the ngspice runs it has waited for."""
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
+    return 60 * records.cpu_minutes()
 
 
 # DOUBLED IBENP

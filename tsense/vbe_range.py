@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import trim
+
 from . import records, spice
 from .spice import ROOT, SpiceError
 
@@ -16,7 +18,6 @@ CELSIUS = (-20.0, 27.0, 85.0)
 MODEL_RANGE = (0.65, 0.96)
 NODES = {"Q1": "v(xdut.ve)", "Q2": "v(xdut.va)", "Q3": "v(xdut.vbcore)", "Qd": "v(xdut.vbcore)"}
 COLUMNS = ["v(xdut.ve)", "v(xdut.va)", "v(xdut.vr)", "v(xdut.vbcore)"]
-BOLTZMANN_OVER_Q = 8.617333e-5
 
 
 def run_folder(spec, corner):
@@ -30,7 +31,7 @@ def run_folder(spec, corner):
 
 def share(celsius, vr, ve):
     """(vr - ve) over (kT/q) ln 8."""
-    return (np.asarray(vr) - np.asarray(ve)) / (BOLTZMANN_OVER_Q * (np.asarray(celsius) + 273.15) * np.log(8))
+    return (np.asarray(vr) - np.asarray(ve)) / trim.ptat_volts(celsius)
 
 
 def corner_values(folder):
