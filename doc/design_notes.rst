@@ -157,3 +157,7 @@ Benches
   alone gave offsets of 0.02 to 0.2 mV). Fix: every copy starts from a .nodeset of its typical operating point, ten
   copies a deck (a deck of 100 took 320 s against 3 s for one of 10), and a deck whose source stepping fails stops
   the run.
+- **The budget's deck of 3505 model instances stalled.** One ngspice deck held every card of a corner's budget,
+  and its first code sweep ran past four minutes, against 40 s for the 1000 cards of the model's sample run.
+  Cause: the time of one deck grows faster than its number of instances. Fix: the cards run 500 to a deck
+  (about 10 s a deck), and the results are joined in order.
