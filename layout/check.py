@@ -62,7 +62,18 @@ PMOS_GATE_NET = "pg"
 # A layout mirrored on the 5 nm grid stays within a few nm, so 0.1 um separates the two by more than ten.
 CENTROID_TOLERANCE = 0.1  # um
 
+# NETLIST DEVICES
 HBT_MODEL = "npn13g2"
+PMOS_MODEL = "sg13_hv_pmos"
+KIT_TERMINALS = {  # device: terminals, as in the kit's ngspice models
+    "npn13g2": 4, "npn13g2l": 4, "npn13g2v": 4, "pnpmpa": 3,
+    "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
+    "rsil": 3, "rppd": 3, "rhigh": 3, "cap_cmim": 2, "cap_rfcmim": 3, "dantenna": 2, "dpantenna": 2,
+}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+SPICE_SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15}
+
 SHOWN = 20  # violation lines per rule
 
 
@@ -336,7 +347,7 @@ def spice_lines(path):
         if line.lstrip().startswith("+"):
             if not lines:
                 raise CheckError(f"{path}: continuation line before any statement")
-            lines[-1] += " " + line.lstrip()[1:]
+            lines[-1] += " " + line.lstrip()[1:].strip()
         else:
             lines.append(line.strip())
     return lines
@@ -352,8 +363,54 @@ def positive_integer(value, path, line):
     return int(number)
 
 
-def npn_counts(path, cell_name):
-    """Instances per (collector, base, emitter) nets and emitter count nx, from the cell's subcircuit if present."""
+def spice_value(text, path, line):
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if not match:
+        raise CheckError(f"{path}: not a number '{text}' in '{line}'")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+class Instance:
+    def __init__(self, line, path):
+        tokens = line.split()
+        first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        positional = tokens[:first]
+        self.line = line
+        self.parameters = {}
+        for token in tokens[first:]:
+            key, equals, value = token.partition("=")
+            if not equals or not key or not value:
+                raise CheckError(f"{path}: unreadable parameter '{token}' in '{line}'")
+            if key.lower() in self.parameters:
+                raise CheckError(f"{path}: parameter {key} given twice in '{line}'")
+            self.parameters[key.lower()] = value
+
+        letter = tokens[0][0].lower()
+        if letter in "crl" and len(positional) == 4 and SPICE_NUMBER.fullmatch(positional[3].lower()):
+            self.model = None
+            self.nodes = tuple(node.lower() for node in positional[1:3])
+        elif letter in "xqmrc" and len(positional) > 2 and positional[-1].lower() in KIT_TERMINALS:
+            self.model = positional[-1].lower()
+            self.nodes = tuple(node.lower() for node in positional[1:-1])
+            if len(self.nodes) != KIT_TERMINALS[self.model]:
+                raise CheckError(f"{path}: {self.model} line with {len(self.nodes)} of its "
+                                 f"{KIT_TERMINALS[self.model]} nodes, '{line}'")
+        else:
+            raise CheckError(f"{path}: unparsed instance line '{line}'")
+        self.multiplier = positive_integer(self.parameters.get("m", "1"), path, line)
+
+    def groups(self):
+        """The matched groups that this line belongs to."""
+        if self.model == HBT_MODEL:
+            return [group for group, net in HBT_GROUPS.items() if self.nodes[1] == net]
+        if self.model == PMOS_MODEL and self.nodes[1] == PMOS_GATE_NET:
+            # The extracted netlist lists drain and source in either order, so the group net may stand on either side.
+            return [group for group, net in PMOS_GROUPS.items() if net in (self.nodes[0], self.nodes[2])]
+        return []
+
+
+def instances(path, cell_name):
+    """Every instance line of the cell's subcircuit, or of the whole file when it defines no subcircuit."""
     lines = spice_lines(path)
     start = [index for index, line in enumerate(lines)
              if re.match(rf"(?i)\.subckt\s+{re.escape(cell_name)}(\s|$)", line)]
@@ -366,36 +423,63 @@ def npn_counts(path, cell_name):
         else:
             raise CheckError(f"{path}: subcircuit {cell_name} has no .ends")
         lines = body
+    elif any(re.match(r"(?i)\.subckt\b", line) for line in lines):
+        raise CheckError(f"{path}: no subcircuit {cell_name}")
+    return [Instance(line, path) for line in lines if not line.startswith(".")]
 
+
+def npn_counts(devices, path):
+    """Lines per (collector, base, emitter) nets and emitter count nx."""
     counts = {}
-    for line in lines:
-        tokens = line.split()
-        if tokens[0].startswith("."):
+    for device in devices:
+        if device.model != HBT_MODEL:
             continue
-        models = [index for index, token in enumerate(tokens) if index > 0 and token.lower() == HBT_MODEL]
-        if not models:
-            continue
-        nodes = tokens[1:models[0]]
-        if len(nodes) < 3 or any("=" in node for node in nodes):
-            raise CheckError(f"{path}: npn13G2 line without collector, base and emitter: '{line}'")
-        parameters = {}
-        for token in tokens[models[0] + 1:]:
-            key, equals, value = token.partition("=")
-            if not equals or not key or not value:
-                raise CheckError(f"{path}: unreadable parameter '{token}' in '{line}'")
-            parameters[key.lower()] = value
-        nx = positive_integer(parameters.get("nx", "1"), path, line)
-        multiplier = positive_integer(parameters.get("m", "1"), path, line)
-        key = tuple(node.lower() for node in nodes[:3])
+        nx = positive_integer(device.parameters.get("nx", "1"), path, device.line)
+        # A line of a matched group counts once whatever its m, which the multiplier rule reports. Elsewhere m
+        # counts as that many devices, because a dummy's mismatch draw reaches no output.
+        weight = 1 if device.groups() else device.multiplier
+        key = device.nodes[:3]
         counts.setdefault(key, {})
-        counts[key][nx] = counts[key].get(nx, 0) + multiplier
+        counts[key][nx] = counts[key].get(nx, 0) + weight
     if not counts:
         raise CheckError(f"{path}: no npn13G2 device")
     return counts
 
 
+def mirror_counts(devices, path):
+    """Lines per mirror group and (width, length, source, bulk), widths and lengths in um."""
+    counts = {}
+    for device in devices:
+        if device.model != PMOS_MODEL:
+            continue
+        for group in device.groups():
+            net = PMOS_GROUPS[group]
+            source = device.nodes[2] if device.nodes[0] == net else device.nodes[0]
+            size = [round(spice_value(device.parameters.get(name, "0"), path, device.line) * 1e6, 4)
+                    for name in ("w", "l")]
+            if min(size) <= 0:
+                raise CheckError(f"{path}: {PMOS_MODEL} line without w and l: '{device.line}'")
+            key = (*size, source, device.nodes[3])
+            counts.setdefault(group, {})
+            counts[group][key] = counts[group].get(key, 0) + 1
+    if not any(device.model == PMOS_MODEL for device in devices):
+        raise CheckError(f"{path}: no {PMOS_MODEL} device")
+    return counts
+
+
+def multiplied(devices):
+    """Group, m and line of every matched line with m above 1."""
+    return [(group, device.multiplier, device.line)
+            for device in devices if device.multiplier > 1 for group in device.groups()]
+
+
 def spelled(count):
     return " + ".join(f"{count[nx]} x nx={nx}" for nx in sorted(count)) if count else "none"
+
+
+def spelled_mirror(count):
+    return " + ".join(f"{count[key]} x w={key[0]:g}u l={key[1]:g}u s={key[2]} b={key[3]}"
+                      for key in sorted(count)) if count else "none"
 
 
 # REPORT
@@ -465,17 +549,29 @@ def run(arguments):
                                              f"{reference.upper()} (dx {dx:.3f}, dy {dy:.3f}), "
                                              f"above {CENTROID_TOLERANCE:g} um")
 
-    # NPN COUNTS
+    # NETLIST COUNTS
     if arguments.schematic:
-        schematic = npn_counts(arguments.schematic, arguments.cell)
-        extracted = npn_counts(arguments.extracted, arguments.cell)
+        netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
+        devices = {which: instances(path, arguments.cell) for which, path in netlists.items()}
+        npn = {which: npn_counts(devices[which], path) for which, path in netlists.items()}
+        mirror = {which: mirror_counts(devices[which], path) for which, path in netlists.items()}
+        for group, net_name in HBT_GROUPS.items():
+            if not any(key[1] == net_name for key in npn["schematic"]):
+                raise CheckError(f"{arguments.schematic}: no {group.upper()} line ({HBT_MODEL} with base {net_name})")
+        for group, net_name in PMOS_GROUPS.items():
+            if group not in mirror["schematic"]:
+                raise CheckError(f"{arguments.schematic}: no {group.upper()} line ({PMOS_MODEL} on {net_name} "
+                                 f"with gate {PMOS_GATE_NET})")
+
+        schematic, extracted = npn["schematic"], npn["extracted"]
         bases = [key[1] for key in set(schematic) | set(extracted)]
+        owners = {net: group.upper() + " " for group, net in HBT_GROUPS.items()}
         for key in sorted(set(schematic) | set(extracted)):
             name = key[1] if bases.count(key[1]) == 1 else "_".join(key)
             report.figure(f"npn_count_{name}", spelled(extracted.get(key, {})))
             if schematic.get(key) != extracted.get(key):
-                report.violation("npn_count", f"nets c={key[0]} b={key[1]} e={key[2]}: schematic "
-                                              f"{spelled(schematic.get(key, {}))}, extracted "
+                report.violation("npn_count", f"{owners.get(key[1], '')}nets c={key[0]} b={key[1]} e={key[2]}: "
+                                              f"schematic {spelled(schematic.get(key, {}))}, extracted "
                                               f"{spelled(extracted.get(key, {}))}")
         for group, net_name in HBT_GROUPS.items():
             expected = sum(nx * count for key, counts in schematic.items() if key[1] == net_name
@@ -484,6 +580,19 @@ def run(arguments):
             if drawn != expected:
                 report.violation("npn_count", f"{group.upper()} has {drawn} emitter windows on base {net_name}, "
                                               f"the schematic {expected}")
+
+        for group, net_name in PMOS_GROUPS.items():
+            wanted, found = mirror["schematic"].get(group, {}), mirror["extracted"].get(group, {})
+            report.figure(f"pmos_count_{net_name}", spelled_mirror(found))
+            if wanted != found:
+                report.violation("pmos_count", f"{group.upper()} drain {net_name} gate {PMOS_GATE_NET}: schematic "
+                                               f"{spelled_mirror(wanted)}, extracted {spelled_mirror(found)}")
+
+        # A line with m stands for m devices with one mismatch draw between them.
+        for which in netlists:
+            report.violations_of("multiplier", [f"{group.upper()} line '{line}' in the {which} netlist has m={count}, "
+                                                f"one mismatch draw for {count} devices"
+                                                for group, count, line in multiplied(devices[which])])
 
     report.figure("violations", report.violations)
     report.figure("result", "fail" if report.violations else "pass")

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -186,50 +187,122 @@ def test_moved_unit_fails(tmp_path, capsys):
     assert violated == ["centroid"]
 
 
-# NPN COUNTS
-def test_npn_counts_match(tmp_path, capsys):
-    code, figures, violated, output = run(
-        tmp_path, load_case("base.json"), "--schematic", str(CASES / "schematic.spice"),
-        "--extracted", str(CASES / "extracted_match.spice"), capsys=capsys)
+# NETLIST COUNTS
+GROUP_NAME = re.compile(r"\b(Q1|Q2|Q3|QD|P1|P2|P4)\b")
+MIRROR_UNITS = "x w=2u l=32u s=vdd b=vdd"
+
+
+def counted(tmp_path, capsys, extracted, schematic="schematic.spice", case=None):
+    return run(tmp_path, case or load_case("base.json"), "--schematic", str(CASES / schematic),
+               "--extracted", str(CASES / extracted), capsys=capsys)
+
+
+def test_counts_match(tmp_path, capsys):
+    code, figures, violated, output = counted(tmp_path, capsys, "extracted_counts.spice")
     assert code == 0, output
+    assert violated == []
+    for net in ("ve", "va", "vb", "qd"):
+        assert figures[f"npn_count_{net}"] == "2 x nx=1"
+    assert figures["npn_count_vss"] == "2 x nx=2"
+    for net in ("s1", "s2", "s4"):
+        assert figures[f"pmos_count_{net}"] == f"2 {MIRROR_UNITS}"
+
+
+def test_multiplier_lines_fail(tmp_path, capsys):
+    code, figures, violated, output = counted(tmp_path, capsys, "extracted_match.spice")
+    assert code == 1, output
+    assert figures["npn_count_ve"] == "1 x nx=1"
     assert figures["npn_count_va"] == "2 x nx=1"
-    assert figures["npn_count_qd"] == "2 x nx=1"
+    assert figures["npn_count_vb"] == "1 x nx=1"
+    assert figures["npn_count_qd"] == "1 x nx=1"
+    assert sorted(violated) == ["multiplier"] * 3 + ["npn_count"] * 3
+    named = [GROUP_NAME.findall(line) for line in output.splitlines() if line.startswith("violation multiplier")]
+    assert named == [["Q1"], ["Q3"], ["QD"]]
+    assert ("violation multiplier: Q1 line 'Q$1 ve ve vss vss NPN13G2 we=70n le=900n Nx=1 m=2' in the extracted "
+            "netlist has m=2") in output
+
+
+@pytest.mark.parametrize("name, group, instance, figure, count, rules", [
+    ("extracted_m_q1.spice", "Q1", "X7", "npn_count_ve", "1 x nx=1", ["multiplier", "npn_count"]),
+    ("extracted_m_q2.spice", "Q2", "X9", "npn_count_va", "2 x nx=1", ["multiplier"]),
+    ("extracted_m_q3.spice", "Q3", "X11", "npn_count_vb", "1 x nx=1", ["multiplier", "npn_count"]),
+    ("extracted_m_qd.spice", "QD", "X14", "npn_count_qd", "2 x nx=1", ["multiplier"]),
+    ("extracted_m_p1.spice", "P1", "X0", "pmos_count_s1", f"1 {MIRROR_UNITS}", ["multiplier", "pmos_count"]),
+    ("extracted_m_p2.spice", "P2", "X3", "pmos_count_s2", f"2 {MIRROR_UNITS}", ["multiplier"]),
+    ("extracted_m_p4.spice", "P4", "X4", "pmos_count_s4", f"1 {MIRROR_UNITS}", ["multiplier", "pmos_count"]),
+])
+def test_multiplier_in_one_group(tmp_path, capsys, name, group, instance, figure, count, rules):
+    code, figures, violated, output = counted(tmp_path, capsys, name)
+    assert code == 1, output
+    assert sorted(violated) == rules
+    assert figures[figure] == count
+    for line in output.splitlines():
+        if line.startswith("violation "):
+            assert GROUP_NAME.findall(line) == [group], line
+    assert f"violation multiplier: {group} line '{instance} " in output
+    assert "in the extracted netlist has m=2, one mismatch draw for 2 devices" in output
+
+
+def test_dummies_count_by_multiplier(tmp_path, capsys):
+    code, figures, violated, output = counted(tmp_path, capsys, "extracted_dummies_multiplied.spice")
+    assert code == 0, output
+    assert figures["npn_count_vss"] == "2 x nx=2"
 
 
 def test_regrouped_extraction_fails(tmp_path, capsys):
-    code, figures, violated, output = run(
-        tmp_path, load_case("base.json"), "--schematic", str(CASES / "schematic.spice"),
-        "--extracted", str(CASES / "extracted_regrouped.spice"), capsys=capsys)
+    code, figures, violated, output = counted(tmp_path, capsys, "extracted_regrouped.spice")
     assert code == 1
     assert violated == ["npn_count"]
-    assert "schematic 2 x nx=1, extracted 1 x nx=2" in output
+    assert "Q2 nets c=va b=va e=vss: schematic 2 x nx=1, extracted 1 x nx=2" in output
 
 
 def test_emitters_against_schematic(tmp_path, capsys):
     case = load_case("base.json")
     case["place"].append({"name": "q2c", "structure": "npn13G2", "at": [0, -24], "nets": {"base": "va"}})
     case["place"].append({"name": "q2d", "structure": "npn13G2", "at": [0, 24], "nets": {"base": "va"}})
-    code, figures, violated, output = run(
-        tmp_path, case, "--schematic", str(CASES / "schematic.spice"),
-        "--extracted", str(CASES / "extracted_match.spice"), capsys=capsys)
+    code, figures, violated, output = counted(tmp_path, capsys, "extracted_counts.spice", case=case)
     assert code == 1
+    assert violated == ["npn_count"]
     assert "Q2 has 4 emitter windows on base va, the schematic 2" in output
 
 
 def test_core_schematic_counts():
-    counts = check.npn_counts(Path(__file__).resolve().parent.parent / "cells" / "core.spice", "core")
-    assert counts == {("ve", "ve", "vss"): {8: 64}, ("va", "va", "vss"): {1: 64},
-                      ("vb", "vb", "vss"): {1: 4}, ("vss", "qd", "vss"): {8: 48}, ("vss", "vss", "vss"): {2: 76}}
+    path = Path(__file__).resolve().parent.parent / "cells" / "core.spice"
+    devices = check.instances(path, "core")
+    assert check.npn_counts(devices, path) == {
+        ("ve", "ve", "vss"): {8: 64}, ("va", "va", "vss"): {1: 64}, ("vb", "vb", "vss"): {1: 4},
+        ("vss", "qd", "vss"): {8: 48}, ("vss", "vss", "vss"): {2: 76}}
+    assert check.mirror_counts(devices, path) == {group: {(2.0, 32.0, "vdd", "vdd"): 4} for group in ("p1", "p2", "p4")}
+    assert check.multiplied(devices) == []
 
 
 # CANNOT RUN
-@pytest.mark.parametrize("name", ["extracted_garbled.spice", "extracted_no_hbt.spice"])
-def test_unreadable_netlist(tmp_path, capsys, name):
-    code, figures, violated, output = run(
-        tmp_path, load_case("base.json"), "--schematic", str(CASES / "schematic.spice"),
-        "--extracted", str(CASES / name), capsys=capsys)
+@pytest.mark.parametrize("name, reason", [
+    ("extracted_garbled.spice", "npn13g2 line with 1 of its 4 nodes"),
+    ("extracted_no_hbt.spice", "no npn13G2 device"),
+    ("extracted_garbled_mirror.spice", "sg13_hv_pmos line with 3 of its 4 nodes"),
+    ("extracted_garbled_model.spice", "unparsed instance line 'X5 "),
+    ("extracted_garbled_multiplier.spice", "unreadable parameter 'm'"),
+])
+def test_unreadable_netlist(tmp_path, capsys, name, reason):
+    code, figures, violated, output = counted(tmp_path, capsys, name)
     assert code == 2, output
     assert figures["result"] == "cannot run"
+    assert reason in output
+    assert "npn_count_va" not in figures
+
+
+def test_schematic_without_group(tmp_path, capsys):
+    code, figures, violated, output = counted(tmp_path, capsys, "extracted_counts.spice",
+                                              schematic="schematic_no_p2.spice")
+    assert code == 2, output
+    assert "no P2 line" in output
+
+
+def test_missing_netlist(tmp_path, capsys):
+    code, figures, violated, output = counted(tmp_path, capsys, "absent.spice")
+    assert code == 2
+    assert "cannot read netlist" in output
 
 
 def test_missing_file(tmp_path, capsys):
