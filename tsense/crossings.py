@@ -1,3 +1,4 @@
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -10,7 +11,8 @@ LIMITS = ROOT / "signoff" / "tsense.limits.toml"
 OUT = "build/signoff/crossings"
 # the shortest whole-circuit bench of each block: PTAT loop and corebias, start-up leg, trim and reading, buffers
 BENCHES = ["loop_core", "ptat_startup", "trim", "supply", "loop_buffer", "sampling"]
-CORNERS = ["ss_cold", "ff_hot_low", "ff_wcs_cold", "ff_wcs_hot", "ss_bcs_cold", "ss_bcs_hot"]
+CORNERS = ["ss_cold", "ff_hot_low", "ff_wcs_cold", "ff_wcs_hot", "ss_bcs_cold", "ss_bcs_hot",
+           "ss_hbt_bcs_cold", "ss_hbt_bcs_hot", "ff_hbt_wcs_cold", "ff_hbt_wcs_hot"]
 NOTE = ROOT / "doc" / "crossings.rst"
 
 
@@ -37,6 +39,8 @@ def worst(path, bounds, corners):
         corner = where.split()[0]
         if corner not in corners:
             raise SpiceError(f"{path}: {row} at {where} is at no crossing")
+        if not math.isfinite(value):
+            raise SpiceError(f"{path}: {row} at {where} is {value}")
         low, high = bounds[row][:2]
         if (row, corner) not in found or excess(value, low, high) > excess(found[(row, corner)][0], low, high):
             found[(row, corner)] = (value, where)
