@@ -46,14 +46,72 @@ def test_card_without_npn13g2_fails():
 def test_only_qd_moves_to_its_own_model():
     lines = [f"X{index} vss qd vss vss npn13g2 nx=8" for index in range(48)]
     lines += ["X100 va va vss vss npn13g2 nx=1", "X101 vss vss vss vss npn13g2 nx=2"]
-    text = qd_sensitivity.qd_core("\n".join(lines))
+    text = qd_sensitivity.qd_core("\n".join(lines), 48)
     assert text.count("npn13G2_qd") == 48
     assert "X100 va va vss vss npn13g2 nx=1" in text and "X101 vss vss vss vss npn13g2 nx=2" in text
 
 
 def test_wrong_qd_count_fails():
     with pytest.raises(SpiceError):
-        qd_sensitivity.qd_core("\n".join(f"X{index} vss qd vss vss npn13g2 nx=8" for index in range(24)))
+        qd_sensitivity.qd_core("\n".join(f"X{index} vss qd vss vss npn13g2 nx=8" for index in range(24)), 48)
+
+
+def test_qd_count_follows_the_schematic(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text("\n".join([*(f"xqd_{index} vss qd vss vss npn13G2 Nx=8" for index in range(5)),
+                                    "xq3_1 vb vb vss vss npn13G2 Nx=1"]))
+    assert qd_sensitivity.qd_count(schematic) == 5
+
+
+CORNER_LIBRARY = """.LIB hbt_typ
+.param vbic_is = 1
+.include sg13g2_hbt_mod.lib
+.ENDL hbt_typ
+
+.LIB hbt_bcs_mismatch
+.param vbic_is = 1.26
+.param vbic_ibei = 0.67
+.include sg13g2_hbt_mod_mismatch.lib
+.ENDL hbt_bcs_mismatch
+"""
+
+
+def test_corner_section_parameters():
+    found = qd_sensitivity.section_parameters(CORNER_LIBRARY, "hbt_bcs_mismatch")
+    assert ".param vbic_is = 1.26" in found and ".param vbic_is = 1\n" not in found
+
+
+def test_missing_corner_section_fails():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.section_parameters(CORNER_LIBRARY, "hbt_wcs")
+
+
+def test_header_of_a_sample_at_a_crossing():
+    corner = qd_sensitivity.CORNERS["ss_hbt_bcs"]
+    lines = qd_sensitivity.header(corner, 9, "/case/hbt.lib")
+    assert ".lib cornerMOShv.lib mos_ss_mismatch" in lines and ".lib cornerRES.lib res_wcs_mismatch" in lines
+    assert ".lib cornerCAP.lib cap_wcs_mismatch" in lines and '.include "/case/hbt.lib"' in lines
+    assert ".option method=gear reltol=1e-4 seed=9" in lines and ".param vdd=3.0" in lines
+    assert not any("cornerHBT" in line for line in lines)
+
+
+def test_header_at_nominal_matching_has_no_draw():
+    lines = qd_sensitivity.header(qd_sensitivity.CORNERS["ff_hbt_wcs"], 0, "hbt.lib")
+    assert ".lib cornerMOShv.lib mos_ff" in lines and ".lib cornerRES.lib res_bcs" in lines
+    assert not any("mismatch" in line or "seed" in line for line in lines)
+    assert ".param vdd=3.6" in lines
+
+
+def test_worst_case_in_both_orders():
+    first = {("slow_cold", 9, "kit"): {"trimmed_error_c": 0.7}, ("fast_hot", 0, "ibenp_x2"): {"trimmed_error_c": 1.9}}
+    second = dict(reversed(list(first.items())))
+    assert qd_sensitivity.worst_case(first) == (("fast_hot", 0, "ibenp_x2"), 1.9)
+    assert qd_sensitivity.worst_case(second) == (("fast_hot", 0, "ibenp_x2"), 1.9)
+
+
+def test_worst_case_of_nothing_fails():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.worst_case({})
 
 
 def test_root_of_the_held_loop():
