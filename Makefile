@@ -12,7 +12,7 @@ cells: cells/core.spice cells/trim.spice
 cells/core.spice: cells/core_gen.py cells/core_template.spice
 	$(PYTHON) cells/core_gen.py
 
-cells/trim.spice: cells/trim_gen.py
+cells/trim.spice: cells/trim_gen.py cells/rptat.spice
 	$(PYTHON) cells/trim_gen.py
 
 test:

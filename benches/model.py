@@ -15,14 +15,18 @@ UNIT_STEPS = 11
 SWEEPS = ("dc temp 85 -20 -1", "dc temp -20 85 1")
 
 # UNIT DRIVES
-# Currents per unit span the operating range of each group at every corner: Q1 and Q2 carry Ipt/64, Q3 what Qd
-# leaves of Ipt over 4, and Qd about Ipt/100 per unit.
-UNITS = {
-    "q1": ("npn13G2 Nx=8", "diode", 15e-9, 60e-9),
-    "q2": ("npn13G2 Nx=1", "diode", 15e-9, 60e-9),
-    "q3": ("npn13G2 Nx=1", "diode", 100e-9, 500e-9),
-    "qd": ("npn13G2 Nx=8", "saturated", 5e-9, 60e-9),
+# Currents per unit span the operating range of each group at every corner: Q1 and Q2 carry Ipt over their count,
+# Q3 what Qd leaves of Ipt over its count, and Qd about Ipt/100 per Nx=8 unit. The spans are given for the counts
+# below and scale with the core's own.
+DRIVES = {
+    "q1": ("diode", 64 * 8, 15e-9, 60e-9),
+    "q2": ("diode", 64, 15e-9, 60e-9),
+    "q3": ("diode", 4, 100e-9, 500e-9),
+    "qd": ("saturated", 48 * 8, 5e-9, 60e-9),
 }
+GROUPS = testbench.hbt_groups()
+UNITS = {name: (f"npn13G2 Nx={nx}", connection, low * reference / (count * nx), high * reference / (count * nx))
+         for name, (connection, reference, low, high) in DRIVES.items() for count, nx in [GROUPS[name]]}
 RESISTOR_CURRENT = 2e-6
 # Generator quantities and their vectors in the probed top
 GENERATOR_OUTPUTS = {"va": "v(xdut.va)", "vr": "v(xdut.vr)", "ve": "v(xdut.ve)", "vbcore": "v(xdut.vbcore)",
@@ -183,7 +187,7 @@ def generator_parameters(columns, laws):
     trim.check_running(celsius, columns["vr"], columns["ve"], "generator sweep")
     i2 = columns["irpt"]
     icd = columns["icd"]
-    iq3 = 4 * unit_current(laws["q3"], columns["vbcore"], kelvin)
+    iq3 = GROUPS["q3"][0] * unit_current(laws["q3"], columns["vbcore"], kelvin)
     result = {}
     for name, values in (("m3", (iq3 + icd) / i2), ("m4", columns["iptat"] / i2),
                          ("vos_ota", columns["va"] - columns["vr"]),
@@ -196,7 +200,7 @@ def generator_parameters(columns, laws):
 # MODEL CARD
 
 def card_values(laws, measured):
-    values = {"tnom": TNOM}
+    values = {"tnom": TNOM, **{f"{name}_units": count for name, (count, _) in GROUPS.items()}}
     for name in ("q1", "q2", "q3"):
         for key in ("is", "n", "xti", "eg"):
             values[f"{name}_{key}"] = laws[name][key]

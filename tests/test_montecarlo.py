@@ -27,8 +27,9 @@ def test_one_source_moves_only_its_own_value_and_draws_the_same():
 
 def test_group_areas_spread_as_the_mean_of_their_instances():
     rng = np.random.default_rng(3)
-    draws = [montecarlo.draw(CARD, SPREAD, rng, ("hbt",)) for _ in range(2000)]
-    assert np.std([values["q1_area"] for values in draws]) == pytest.approx(0.1 / 8, rel=0.1)
+    groups = {"q1": 256, "q2": 64, "q3": 4, "qd": 48}
+    draws = [montecarlo.draw(CARD, SPREAD, rng, ("hbt",), groups) for _ in range(2000)]
+    assert np.std([values["q1_area"] for values in draws]) == pytest.approx(0.1 / 16, rel=0.1)
     assert np.std([values["q3_area"] for values in draws]) == pytest.approx(0.1 / 2, rel=0.1)
 
 
@@ -82,3 +83,25 @@ def test_spreads_of_known_copies():
     tables["ota"] = {key: np.array([montecarlo.OTA_INPUT + montecarlo.OTA_SHIFT]) for key in tables["ota"]}
     with pytest.raises(SpiceError):
         montecarlo.spreads(tables)
+
+
+def test_margin_of_known_samples():
+    samples = np.array([-1.0, 1.0, -1.0, 1.0])
+    nominal, sigma, reach = montecarlo.margin(-1.5, samples)
+    assert nominal == -1.5
+    assert sigma == pytest.approx(np.std(samples, ddof=1))
+    assert reach == pytest.approx(1.5 + 4 * sigma)
+    assert montecarlo.margin(1.5, samples)[2] == pytest.approx(reach)
+
+
+@pytest.mark.parametrize("nominal, samples", [(0.5, [1.0]), (float("nan"), [1.0, 2.0]), (0.5, [1.0, float("inf")])])
+def test_margin_refuses_garbled_input(nominal, samples):
+    with pytest.raises(SpiceError):
+        montecarlo.margin(nominal, samples)
+
+
+def test_crossed_corners_cross_the_passives_against_the_hbt():
+    for name in montecarlo.CROSSED:
+        corner = montecarlo.CORNERS[name]
+        assert corner["res"] == corner["cap"] != corner["hbt"]
+    assert montecarlo.CORNERS["ss_hbt_bcs_cold"]["hbt"] == "bcs" and montecarlo.CORNERS["ff_hbt_wcs_hot"]["vdd"] == 3.6

@@ -3,7 +3,8 @@ import shutil
 import pytest
 
 from benches import trim
-from tsense import spice
+from tsense import spice, testbench
+from tsense.spice import SpiceError
 from tsense.trim import CODES, gray_codes
 
 LINEAR = (200.0, -73.0, 0.0)
@@ -141,3 +142,35 @@ def test_short_gray_sweep_fails(tmp_path):
     path.write_text("\n".join(path.read_text().split("\n")[:100]) + "\n")
     with pytest.raises(spice.SpiceError):
         trim.gray_readings(tmp_path, "gray", LINEAR)
+
+
+# HBT GROUPS OF THE CORE
+
+CORE_LINES = ["xq1_1 ve ve vss vss npn13G2 Nx=2", "xq1_2 ve ve vss vss npn13G2 Nx=2", "xq2_1 va va vss vss npn13G2 Nx=1",
+              "xq3_1 vb vb vss vss npn13G2 Nx=1", "xqd_1 vss qd vss vss npn13G2 Nx=8", "xqd_2 vss qd vss vss npn13G2 Nx=8",
+              "xdummy_1 vss vss vss vss npn13G2 Nx=2"]
+
+
+def test_hbt_groups_of_a_core(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text("\n".join(CORE_LINES) + "\n")
+    assert testbench.hbt_groups(schematic) == {"q1": (2, 2), "q2": (1, 1), "q3": (1, 1), "qd": (2, 8)}
+
+
+def test_hbt_group_of_mixed_widths_fails(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text("\n".join([*CORE_LINES, "xq1_3 ve ve vss vss npn13G2 Nx=8"]) + "\n")
+    with pytest.raises(SpiceError):
+        testbench.hbt_groups(schematic)
+
+
+def test_missing_hbt_group_fails(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text("\n".join(line for line in CORE_LINES if not line.startswith("xq3")) + "\n")
+    with pytest.raises(SpiceError):
+        testbench.hbt_groups(schematic)
+
+
+def test_hbt_groups_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(SpiceError):
+        testbench.hbt_groups(tmp_path / "core.spice")

@@ -11,12 +11,18 @@ from tsense.spice import ROOT, SpiceError
 from tsense.trim import CODES, TRIM_CELSIUS, best_code, gray_codes
 
 # CORNERS
-# As in the limits file; each corner draws its samples from its own fixed seed
+# The three of the limits file and the two crossings of the passives against the HBT (benches/crossings.toml); each
+# corner draws its samples from its own fixed seed
 CORNERS = {
-    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=3.3, seed=101),
-    "slow_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=3.0, seed=102),
-    "fast_hot": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=3.6, seed=103),
+    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=3.3, temp=27, seed=101),
+    "slow_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=3.0, temp=-20, seed=102),
+    "fast_hot": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=3.6, temp=85, seed=103),
+    "ss_hbt_bcs_cold": dict(process="ss", res="wcs", cap="wcs", hbt="bcs", vdd=3.0, temp=-20, seed=104),
+    "ff_hbt_wcs_hot": dict(process="ff", res="bcs", cap="bcs", hbt="wcs", vdd=3.6, temp=85, seed=105),
 }
+CROSSED = ("ss_hbt_bcs_cold", "ff_hbt_wcs_hot")
+CARD_CONFIG = "benches/crossings.toml"
+MARGIN_SIGMAS = 4
 SAMPLES = 1000
 CHUNK = 500
 COPIES = {"devices": 200, "buffer": 100, "ota": 100}
@@ -30,7 +36,7 @@ LIMITS = {"trimmed_error": 2.0, "untrimmed_error": 7.0, "untrimmed_error_stretch
 # KIT MISMATCH
 # The kit draws every npn13G2 instance's emitter area with 10% sigma (qarea in sg13g2_hbt_mod_mismatch.lib)
 HBT_AREA_SIGMA = 0.10
-GROUPS = {"q1": 64, "q2": 64, "q3": 4, "qd": 48}
+GROUPS = {name: count for name, (count, _) in testbench.hbt_groups().items()}
 MIRROR_UNITS = {"p1": 4, "p2": 4, "p3": 2, "p4": 4}
 STACK_RPPD = 10
 RF_GROUPS = 10
@@ -38,7 +44,7 @@ STRING_UNITS = 64
 
 # COPIES OF EACH DEVICE AND BLOCK
 # Each copy draws its own mismatch from the kit's _mismatch sections at the corner
-RESISTORS = {"rhigh": "rhigh w=1u l=1.4u b=0", "rppd": "rppd w=1u l=9.57u b=0", "unit": "rppd w=2u l=2.09u b=0"}
+RESISTORS = {"rhigh": "rhigh w=4u l=6.3u b=0", "rppd": "rppd w=1u l=9.57u b=0", "unit": "rppd w=2u l=2.09u b=0"}
 MIRROR_DEVICES = {"p124": ("w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u", 0.5e-6),
                   "p3": ("w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u", 1.0e-6)}
 MIRROR_VSD = 0.85
@@ -281,10 +287,20 @@ def chunk_errors(cards, vdd, coefficients, osdi, folder):
 
 
 def corner_errors(corner, card, spread, coefficients, osdi, folder, samples=SAMPLES):
-    """The errors of every mismatch sample at the corner, from its own fixed seed."""
+    """The errors at nominal matching and of every mismatch sample at the corner, from its own fixed seed."""
     rng = np.random.default_rng(CORNERS[corner]["seed"])
-    cards = [draw(card, spread, rng) for _ in range(samples)]
-    return errors(cards, CORNERS[corner]["vdd"], coefficients, osdi, folder)
+    cards = [card, *(draw(card, spread, rng) for _ in range(samples))]
+    found = errors(cards, CORNERS[corner]["vdd"], coefficients, osdi, folder)
+    return {row: values[0] for row, values in found.items()}, {row: values[1:] for row, values in found.items()}
+
+
+def margin(nominal, samples, sigmas=MARGIN_SIGMAS):
+    """The untrimmed reading at nominal matching, the sigma of the samples and how far nominal plus sigmas reaches."""
+    values = np.asarray(samples, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or not np.isfinite(nominal):
+        raise SpiceError("a margin needs a finite nominal reading and two samples or more")
+    sigma = float(np.std(values, ddof=1))
+    return float(nominal), sigma, abs(float(nominal)) + sigmas * sigma
 
 
 def summary(errors):
@@ -310,25 +326,34 @@ def table(results):
     return lines
 
 
+def margin_table(margins):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Untrimmed at 27 C, nominal matching (C)",
+             "     - Sigma (C)", f"     - Nominal plus {MARGIN_SIGMAS} sigma (C)"]
+    for corner, (nominal, sigma, reach) in margins.items():
+        lines += [f"   * - {corner}", f"     - {nominal:+.3f}", f"     - {sigma:.3f}", f"     - {reach:.2f}"]
+    return lines
+
+
 def main(arguments):
     cores = int(arguments[0]) if arguments and arguments[0].isdigit() else 3
     started = time.time()
     if "--reuse-cards" not in arguments:
-        records.simulate(["signoff/tsense.toml", "model", "--corner", ",".join(CORNERS), "-j", str(cores)], CARDS)
+        records.simulate([CARD_CONFIG, "model", "--corner", ",".join(CORNERS), "--samples", "0", "-j", str(cores)], CARDS)
     coefficients = reading.load_coefficients()
-    results = {}
+    results, margins = {}, {}
     for corner in CORNERS:
         folder = OUT / corner
         folder.mkdir(parents=True, exist_ok=True)
         card = read_card(ROOT / CARDS / "spec" / "model" / corner / "tsense_card.txt")
-        temperature = {"tt": 27, "slow_cold": -20, "fast_hot": 85}[corner]
-        spread = spreads(copy_tables(corner, temperature, folder))
+        spread = spreads(copy_tables(corner, CORNERS[corner]["temp"], folder))
         print(corner, " ".join(f"{key}={value:.4g}" for key, value in spread.items()), flush=True)
         (folder / "spread.json").write_text(json.dumps(spread, indent=1))
-        found = corner_errors(corner, card, spread, coefficients, model.compile_model(folder), folder)
+        nominal, found = corner_errors(corner, card, spread, coefficients, model.compile_model(folder), folder)
         results[corner] = summary({row: found[row] for row in LIMITS})
-    records.write_table(NOTE, table(results))
-    for line in table(results):
+        margins[corner] = margin(nominal["untrimmed_error"], found["untrimmed_error"])
+    lines = [*table(results), "", *margin_table(margins)]
+    records.write_table(NOTE, lines)
+    for line in lines:
         print(line)
     print(f"model-samples took {(time.time() - started) / 60:.1f} minutes")
     return 0

@@ -91,7 +91,7 @@ def corner_figures(folder, coefficients):
 def resistor_deck():
     """A lone rppd and a lone rhigh unit of the design, each fed 1 uA, with their noise at 100 kHz."""
     lines = ["* thermal noise of a lone rppd and rhigh unit", *testbench.model_lines(),
-             "irppd 0 a dc 1u ac 0", "xrppd a 0 0 rppd w=1u l=9.57u", "irhigh 0 b dc 1u ac 0", "xrhigh b 0 0 rhigh w=1u l=1.4u",
+             "irppd 0 a dc 1u ac 0", "xrppd a 0 0 rppd w=1u l=9.57u", "irhigh 0 b dc 1u ac 0", "xrhigh b 0 0 rhigh w=4u l=6.3u",
              ".control", "op", "echo volts $&v(a) $&v(b)"]
     # 10 kHz to 1 MHz at 10 points a decade puts 100 kHz at index 10, above the 1/f corner
     for plot, node, source in ((1, "a", "irppd"), (3, "b", "irhigh")):

@@ -1,10 +1,13 @@
 import os
+import re
 from pathlib import Path
 
 from .spice import ROOT, SpiceError, top_cell
 from .trim import pins
 
 EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+CORE = ROOT / "cells" / "core.spice"
+HBT_BASES = {"ve": "q1", "va": "q2", "vb": "q3", "qd": "qd"}
 BLOCKS = ("core", "corebias", "rptat", "ota", "startup", "trim", "buffer")
 PINS = [f"trim{bit}" for bit in range(6, -1, -1)]
 KIT_MODELS = (".lib cornerMOShv.lib mos_{process}", ".lib cornerMOSlv.lib mos_{process}", ".lib cornerRES.lib res_{res}",
@@ -71,3 +74,22 @@ def circuit(vdd, gray=False, top=True):
 def set_code(code):
     pins(code)
     return [f"alter vcode dc = {code}"]
+
+
+def hbt_groups(schematic=CORE):
+    """{group: (instances, Nx)} of Q1, Q2, Q3 and Qd, by base net, from the core's schematic."""
+    try:
+        text = Path(schematic).read_text()
+    except OSError as error:
+        raise SpiceError(f"no core schematic: {error}") from None
+    found = {}
+    for base, nx in re.findall(r"(?im)^x\S+\s+\S+\s+(\S+)\s+vss\s+vss\s+npn13G2\s+Nx=(\d+)\s*$", text):
+        if base.lower() in HBT_BASES:
+            found.setdefault(HBT_BASES[base.lower()], []).append(int(nx))
+    groups = {}
+    for name in HBT_BASES.values():
+        widths = set(found.get(name, []))
+        if len(widths) != 1:
+            raise SpiceError(f"{schematic}: group {name} has Nx {sorted(widths)}, not one width")
+        groups[name] = (len(found[name]), widths.pop())
+    return groups
