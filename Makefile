@@ -37,13 +37,15 @@ qd-sweep:
 crossings: cells layout
 	$(PYTHON) -m tsense.crossings $(CORES)
 
-# Once, outside CI: the trim bench over 100 mismatch samples at slow_cold and fast_hot on the extracted core.
-# Writes the table of doc/trim_seeds.rst.
+# Once, outside CI: the trim bench at the two crossings of the passives against the HBT on the extracted core, at
+# nominal matching and over 100 mismatch samples of another draw than the sign-off's, with the margin before trim.
+# Writes the tables of doc/trim_seeds.rst.
 trim-seeds: cells layout
 	$(PYTHON) -m tsense.seeds $(CORES)
 
-# Once, outside CI: the model bench at every corner for its cards, then the model over 1000 mismatch samples a
-# corner, each device drawn from the kit's mismatch. Writes the table of doc/model_samples.rst.
+# Once, outside CI: the model bench at the three corners and the two crossings for its cards, then the model over
+# 1000 mismatch samples a corner, each device drawn from the kit's mismatch, with the margin before trim. Writes the
+# tables of doc/model_samples.rst.
 model-samples: cells layout model
 	$(PYTHON) -m tsense.montecarlo $(CORES)
 

@@ -87,7 +87,7 @@ def test_missing_corner_section_fails():
 
 
 def test_header_of_a_sample_at_a_crossing():
-    corner = qd_sensitivity.CORNERS["ss_hbt_bcs"]
+    corner = qd_sensitivity.CORNERS["ss_hbt_bcs_cold"]
     lines = qd_sensitivity.header(corner, 9, "/case/hbt.lib")
     assert ".lib cornerMOShv.lib mos_ss_mismatch" in lines and ".lib cornerRES.lib res_wcs_mismatch" in lines
     assert ".lib cornerCAP.lib cap_wcs_mismatch" in lines and '.include "/case/hbt.lib"' in lines
@@ -96,7 +96,7 @@ def test_header_of_a_sample_at_a_crossing():
 
 
 def test_header_at_nominal_matching_has_no_draw():
-    lines = qd_sensitivity.header(qd_sensitivity.CORNERS["ff_hbt_wcs"], 0, "hbt.lib")
+    lines = qd_sensitivity.header(qd_sensitivity.CORNERS["ff_hbt_wcs_hot"], 0, "hbt.lib")
     assert ".lib cornerMOShv.lib mos_ff" in lines and ".lib cornerRES.lib res_bcs" in lines
     assert not any("mismatch" in line or "seed" in line for line in lines)
     assert ".param vdd=3.6" in lines

@@ -41,3 +41,37 @@ def test_single_sample_fails(tmp_path):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(SpiceError):
         seeds.summary(tmp_path / "values.csv", limits())
+
+
+# MARGIN AT THE CROSSINGS
+
+NOMINAL = ROOT / "tests" / "cases" / "seeds" / "nominal.csv"
+
+
+def test_nominal_untrimmed_errors():
+    assert seeds.nominal(NOMINAL, seeds.CORNERS) == {"ss_hbt_bcs_cold": 1.5, "ff_hbt_wcs_hot": -1.7}
+
+
+def test_nominal_of_a_missing_corner_fails():
+    with pytest.raises(SpiceError):
+        seeds.nominal(NOMINAL, ["ss_hbt_bcs_cold", "slow_cold"])
+
+
+def test_nominal_given_twice_fails(tmp_path):
+    path = tmp_path / "nominal.csv"
+    path.write_text(NOMINAL.read_text() + "untrimmed_error,ff_hbt_wcs_hot,-1.6,C,schematic\n")
+    with pytest.raises(SpiceError):
+        seeds.nominal(path, seeds.CORNERS)
+
+
+def test_margin_adds_four_sigma_to_the_size_of_the_nominal():
+    result = {("untrimmed_error", "ss_hbt_bcs_cold"): (100, 1.4, 1.25, 5.0),
+              ("untrimmed_error", "ff_hbt_wcs_hot"): (100, -1.6, 1.2, -5.2)}
+    found = seeds.margins(result, {"ss_hbt_bcs_cold": 1.5, "ff_hbt_wcs_hot": -1.7})
+    assert found["ss_hbt_bcs_cold"] == (1.5, 1.25, pytest.approx(6.5))
+    assert found["ff_hbt_wcs_hot"] == (-1.7, 1.2, pytest.approx(6.5))
+
+
+def test_margin_without_samples_fails():
+    with pytest.raises(SpiceError):
+        seeds.margins({}, {"ss_hbt_bcs_cold": 1.5})

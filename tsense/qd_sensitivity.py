@@ -26,8 +26,8 @@ SETTINGS = [("kit", None, 1.0)] + [(f"{name}_x{scale:g}", name, scale) for name 
 CORNERS = {
     "slow_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=3.0, temp=-20),
     "fast_hot": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=3.6, temp=85),
-    "ss_hbt_bcs": dict(process="ss", res="wcs", cap="wcs", hbt="bcs", vdd=3.0, temp=-20),
-    "ff_hbt_wcs": dict(process="ff", res="bcs", cap="bcs", hbt="wcs", vdd=3.6, temp=85),
+    "ss_hbt_bcs_cold": dict(process="ss", res="wcs", cap="wcs", hbt="bcs", vdd=3.0, temp=-20),
+    "ff_hbt_wcs_hot": dict(process="ff", res="bcs", cap="bcs", hbt="wcs", vdd=3.6, temp=85),
 }
 TYPICAL = dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=3.3, temp=27)
 SAMPLES = (0, 9)

@@ -5,10 +5,16 @@ from . import records
 from .crossings import limits
 from .spice import ROOT, SpiceError
 
-CORNERS = ["slow_cold", "fast_hot"]
+# The two crossings of the passives against the HBT, where the untrimmed shifts of both add. The samples take another
+# draw than the sign-off's, whose ten repeat at every corner.
+CORNERS = ["ss_hbt_bcs_cold", "ff_hbt_wcs_hot"]
+SAMPLE_CONFIG = "benches/crossings.toml"
+NOMINAL_CONFIG = "signoff/crossed.toml"
 SAMPLES = 100
+SEED = 2
 ROWS = {"trimmed_error": "after", "untrimmed_error": "before", "untrimmed_error_stretch": "before"}
 OUT = "build/signoff/seeds"
+NOMINAL_OUT = "build/signoff/seeds-nominal"
 NOTE = ROOT / "doc" / "trim_seeds.rst"
 
 
@@ -39,13 +45,50 @@ def table(result):
     return lines
 
 
+def nominal(path, corners):
+    """{corner: untrimmed error at 27 C} of a run at nominal matching."""
+    found = {}
+    for row, where, value in records.values(path, {"untrimmed_error": None, "trimmed_error": None, "trim_span": None,
+                                                     "trim_step": None}):
+        if row == "untrimmed_error":
+            if where in found:
+                raise SpiceError(f"{path}: two untrimmed errors at {where}")
+            found[where] = value
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise SpiceError(f"{path} holds no untrimmed error at {', '.join(missing)}")
+    return {corner: found[corner] for corner in corners}
+
+
+def margins(result, nominals):
+    """{corner: (nominal, sigma, nominal plus four sigma)} of the untrimmed error."""
+    found = {}
+    for corner, value in nominals.items():
+        if ("untrimmed_error", corner) not in result:
+            raise SpiceError(f"no sampled untrimmed error at {corner}")
+        count, mean, sigma, worst = result[("untrimmed_error", corner)]
+        found[corner] = (value, sigma, abs(value) + 4 * sigma)
+    return found
+
+
+def margin_table(found):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Untrimmed at 27 C, nominal matching (C)",
+             "     - Sigma of the samples (C)", "     - Nominal plus 4 sigma (C)"]
+    for corner, (value, sigma, reach) in found.items():
+        lines += [f"   * - {corner}", f"     - {value:+.3f}", f"     - {sigma:.3f}", f"     - {reach:.2f}"]
+    return lines
+
+
 def main(arguments):
     cores = int(arguments[0]) if arguments else 6
-    path = records.simulate(["signoff/tsense.toml", "trim", "--corner", ",".join(CORNERS), "--samples", str(SAMPLES),
-                             "-j", str(cores)], OUT)
+    fixed = records.simulate([NOMINAL_CONFIG, "trim", "--corner", ",".join(CORNERS), "-j", str(min(cores, 2))],
+                             NOMINAL_OUT)
+    path = records.simulate([SAMPLE_CONFIG, "trim", "--corner", ",".join(CORNERS), "--samples", str(SAMPLES),
+                             "--seed", str(SEED), "-j", str(cores)], OUT)
     result = summary(path, limits())
-    records.write_table(NOTE, table(result))
-    for line in table(result):
+    lines = [*table(result), "", *margin_table(margins(result, nominal(fixed, CORNERS)))]
+    records.write_table(NOTE, lines)
+    for line in lines:
         print(line)
     return 0
 
