@@ -88,17 +88,18 @@ def corner_budget(corner, typical, card, spread, coefficients, osdi, folder):
 
 # DESIGN OPTIONS FOR THE STRETCH ROW
 # Each option scales the sigma of one source as its area or count would (Pelgrom: sigma over the square root of the
-# area), evaluated on the model at one corner; none of them is built.
+# area), evaluated on the model at the crossing with the largest untrimmed shift; none of them is built.
 OPTIONS = {
     "as built": ({}, {}),
-    "rhigh units of 4 times the area": ({"rhigh_sigma": 0.5}, {}),
+    "rppd units of 4 times the area": ({"rppd_sigma": 0.5}, {}),
     "OTA pair and load of twice the area": ({"ota_sigma": 2 ** -0.5}, {}),
-    "buffer pairs and mirrors of 4 times the area": ({"buffer_sigma": 0.5}, {}),
-    "all three above": ({"rhigh_sigma": 0.5, "ota_sigma": 2 ** -0.5, "buffer_sigma": 0.5}, {}),
-    "all three and 128 instances each of Q1 and Q2": ({"rhigh_sigma": 0.5, "ota_sigma": 2 ** -0.5, "buffer_sigma": 0.5},
-                                                      {"q1": 128, "q2": 128}),
+    "mirror units of twice the area": ({"p124_sigma": 2 ** -0.5, "p3_sigma": 2 ** -0.5}, {}),
+    "Q1 as 512 instances of Nx=1": ({}, {"q1": 512}),
+    "Q1 as 512 and Q2 as 128 instances at twice their current": ({}, {"q1": 512, "q2": 128}),
+    "all of the above": ({"rppd_sigma": 0.5, "ota_sigma": 2 ** -0.5, "p124_sigma": 2 ** -0.5, "p3_sigma": 2 ** -0.5},
+                         {"q1": 512, "q2": 128}),
 }
-OPTION_CORNER = "slow_cold"
+OPTION_CORNER = "ff_hbt_wcs_hot"
 STRETCH_SAMPLES = 30
 
 
@@ -116,29 +117,33 @@ def all_pass(fraction, samples=STRETCH_SAMPLES):
 
 
 def options(card, spread, coefficients, osdi, folder):
-    """{option: (untrimmed sigma at 27 C, stretch worst, stretch yield)} over SAMPLES draws at OPTION_CORNER."""
-    cards, names = [], []
+    """{option: (untrimmed sigma at 27 C, nominal plus four sigma, stretch worst, stretch yield)} over SAMPLES draws
+    at OPTION_CORNER; the nominal is the undrawn card's untrimmed error."""
+    cards, names = [card], []
     for name, (scales, counts) in OPTIONS.items():
         rng = np.random.default_rng(montecarlo.CORNERS[OPTION_CORNER]["seed"])
         groups = dict(montecarlo.GROUPS, **counts)
         cards += [montecarlo.draw(card, option_spread(spread, scales), rng, groups=groups) for _ in range(SAMPLES)]
         names.append(name)
     found = montecarlo.errors(cards, montecarlo.CORNERS[OPTION_CORNER]["vdd"], coefficients, osdi, folder)
+    nominal = found["untrimmed_error"][0]
     result = {}
     for index, name in enumerate(names):
-        part = slice(index * SAMPLES, (index + 1) * SAMPLES)
+        part = slice(1 + index * SAMPLES, 1 + (index + 1) * SAMPLES)
         stretch = found["untrimmed_error_stretch"][part]
-        result[name] = (float(np.std(found["untrimmed_error"][part], ddof=1)), float(np.max(stretch)),
+        _, sigma, reach = montecarlo.margin(nominal, found["untrimmed_error"][part])
+        result[name] = (sigma, reach, float(np.max(stretch)),
                         float(np.mean(stretch <= montecarlo.LIMITS["untrimmed_error_stretch"])))
     return result
 
 
 def option_table(result):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Option", "     - Untrimmed sigma at 27 C (C)",
-             f"     - Stretch worst of {SAMPLES} (C)", "     - Stretch yield", f"     - All {STRETCH_SAMPLES} pass"]
-    for name, (sigma, worst, share) in result.items():
-        lines += [f"   * - {name}", f"     - {sigma:.3f}", f"     - {worst:.2f}", f"     - {100 * share:.1f}%",
-                  f"     - {100 * all_pass(share):.1f}%"]
+             f"     - Nominal plus {montecarlo.MARGIN_SIGMAS} sigma (C)", f"     - Stretch worst of {SAMPLES} (C)",
+             "     - Stretch yield", f"     - All {STRETCH_SAMPLES} pass"]
+    for name, (sigma, reach, worst, share) in result.items():
+        lines += [f"   * - {name}", f"     - {sigma:.3f}", f"     - {reach:.2f}", f"     - {worst:.2f}",
+                  f"     - {100 * share:.1f}%", f"     - {100 * all_pass(share):.1f}%"]
     return lines
 
 
