@@ -20,6 +20,9 @@ xpd_2 sd pg vdd vdd sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp3_1 s3 pg vdd vdd sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp3_2 s3 pg vdd vdd sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp5 s5 pg vdd vdd sg13_hv_pmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Off rows at both ends of the P1, P2 and P4 block give every matched row a like neighbour.
+xpoff_1 vdd vdd vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpoff_2 vdd vdd vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * CASCODES
 * The cascode gates sit one resistor drop below pg (in corebias), so every main device runs at Pd's own Vsd

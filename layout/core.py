@@ -25,6 +25,13 @@ def square(name, x, y, size):
     rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def cuts(name, x, y, columns, rows, pitch_x=0.41, pitch_y=0.41):
+    """An array of 0.19 um cuts centred on (x, y)."""
+    for column in range(columns):
+        for row in range(rows):
+            square(name, x + (column - (columns - 1) / 2) * pitch_x, y + (row - (rows - 1) / 2) * pitch_y, 0.19)
+
+
 def stack(x, y, low, high):
     """Cuts from Metal<low> up to Metal<high> at (x, y), with 0.4 um pads on the metals in between."""
     for level in range(low, high):
@@ -57,13 +64,16 @@ cascode = layout.create_cell("pmosHV", "SG13_dev", {"w": "8u", "l": "2u", "ng": 
 # HBT ARRAY
 # Rows of npn13G2 at the pitch where the outer Activ rings abut. The origin is the array centre, and a row's y is
 # that of its emitters. Every row is the point reflection of its partner, so each group's centroid is the origin.
-#   1 Q1 (Nx=8), d Qd (Nx=8), 2 Q2 (Nx=1), 3 Q3 (Nx=1), D dummy (Nx=2, shorted to vss)
+#   1 Q1 (Nx=2), d Qd (Nx=8), 2 Q2 (Nx=1), 3 Q3 (Nx=1), D dummy (Nx=2, shorted to vss)
 # Dummies are Nx=2 because a shorted Nx=1 npn13G2 in the extracted netlist sends every operating point of the
 # circuit into gmin stepping.
-WIDE_UPPER = {1: "11d1d1d1", 2: "1d1d1d1d", 3: "d1d1d111", 5: "d111d1d1", 6: "1d1d1d1d", 7: "d1d111d1",
-              8: "1d1d1d1d"}
-SINGLE_UPPER = {0: "D" + "2" * 10 + "33" + "2" * 10 + "D", 4: "D" + "2" * 10 + "3" + "2" * 12 + "D",
-                9: "D" * 21}  # across the wide rows
+# A wide row holds 16 Q1 and 3 Qd, the Qd six units apart and staggered from row to row. Dummies pad the Q2 rows
+# and the edge rows to within 1 um of the wide rows' ends.
+WIDE_UPPER = {1: "1d11111d11111d11111", 2: "1111d11111d11111d11", 3: "d11111d11111d111111",
+              4: "111d11111d11111d111", 5: "111111d11111d11111d", 6: "11d11111d11111d1111",
+              8: "11111d11111d11111d1", 9: "1d11111d11111d11111"}
+SINGLE_UPPER = {0: "DD" + "2" * 12 + "3D3" + "2" * 12 + "DD", 7: "DDDD" + "2" * 10 + "3" + "2" * 10 + "DDDDD",
+                10: "D" * 25}
 rows = {}
 for row, pattern in WIDE_UPPER.items():
     rows[row] = "D" + pattern + "D"
@@ -74,10 +84,10 @@ for row, pattern in SINGLE_UPPER.items():
 
 BOX_BOTTOM, BOX_TOP = -3.33, 3.78  # the PCell's pSD box about its emitters
 ROW_PITCH = BOX_TOP - BOX_BOTTOM  # rings 0.4 um apart
-STRIP_ROWS = (1, 4, 7)  # a substrate strip above these rows and below their partners, for LU.b
+STRIP_ROWS = (1, 5, 8)  # a substrate strip above these rows and below their partners, for LU.b
 STRIP_GAP = 1.0
 row_y = {0: 0.0}
-for row in range(1, 10):
+for row in range(1, 11):
     row_y[row] = row_y[row - 1] + ROW_PITCH + (STRIP_GAP if row - 1 in STRIP_ROWS else 0)
     row_y[-row] = -row_y[row]
 
@@ -89,7 +99,7 @@ def gap_centre(row):
     return (row_y[low] + BOX_TOP + row_y[high] + BOX_BOTTOM) / 2
 
 
-NX = {"1": 8, "d": 8, "2": 1, "3": 1, "D": 2}
+NX = {"1": 2, "d": 8, "2": 1, "3": 1, "D": 2}
 UNIT_PITCH = 6.3  # Nx=1
 EMITTER_PITCH = 1.85  # added per emitter, so 8.15 um at Nx=2 and 19.25 um at Nx=8
 RING_LEFT = -3.15  # outer Activ edge, from the first emitter
@@ -123,10 +133,25 @@ SINGLE_NETS = {"high": "va", "middle": "vss", "low": "vb"}
 
 # Vertical M4 buses right of the array. With va closest to the mirror, only va tracks cross the vb bus, and the
 # cascode drain that lands on vb must stay clear of them.
-ARRAY_RIGHT = 85.35  # box edge of the wide rows' end dummies; the edge rows reach 85.775
-BUS_X = {"vss": (87.0, 88.5), "ve": (89.5, 90.5), "qd": (91.5, 92.5), "vb": (93.5, 94.5), "va": (95.5, 96.5)}
+ARRAY_RIGHT = 102.425  # box edge of the wide rows' end dummies; the Q2 rows reach 103.025
+BUS_X = {"vss": (104.5, 106.5), "ve": (107.5, 109.0), "qd": (110.0, 111.5), "vb": (112.5, 114.0),
+         "va": (115.0, 116.5)}
 bus_span = {}
 labelled = set()
+
+# Lines meet their buses through via arrays: a row's emitters carry up to about 1 uA, and single cuts would put some
+# 10 uV between rows. Above three rows of cuts the kit wants 0.29 um between cuts in one direction.
+JOINT_HALF = 0.555  # half height of a three-row joint
+
+
+def joint(net, y, low):
+    """Three by three cuts from Metal<low> up to the bus at y, with a pad on every metal below the bus."""
+    left, right = BUS_X[net]
+    for level in range(low, 4):
+        rect(METALS[level - 1], left, y - JOINT_HALF, right, y + JOINT_HALF)
+        cuts(CUTS[level - 1], (left + right) / 2, y, 3, 3)
+    extend(bus_span, net, y - JOINT_HALF, y + JOINT_HALF)
+
 
 for row, pattern in rows.items():
     y = row_y[row]
@@ -153,24 +178,26 @@ for row, pattern in rows.items():
                 label("Metal2", net, x + RISER_X, (start + end) / 2)
                 labelled.add(net)
 
-    # emitter line to the vss bus
+    # emitter line to the vss bus, 3 x 4 Via2 and one 6 x 4 Via3 array for it and the row's vss track
     first = units(pattern)[0][2]
-    rect("Metal2", first - 0.925, y + EMITTER[0], BUS_X["vss"][1], y + EMITTER[1])
-    for offset in (-0.25, 0.25):
-        stack(BUS_X["vss"][0] + 0.75 + offset * 2, y + offset, 2, 4)
-    extend(bus_span, "vss", y - 0.5, y + 0.5)
+    left, right = BUS_X["vss"]
+    rect("Metal2", first - 0.925, y + EMITTER[0], right, y + EMITTER[1])
+    cuts("Via2", (left + right) / 2, y, 4, 3, pitch_x=0.48)
+    pad_top = y + TRACK_Y["middle"] + TRACK_WIDTH / 2
+    rect("Metal3", left, y - JOINT_HALF, right, pad_top)
+    cuts("Via3", (left + right) / 2, y + 0.615, 4, 6, pitch_x=0.48)
+    extend(bus_span, "vss", y - JOINT_HALF, pad_top)
 
     for track, start in track_start.items():
         net = nets[track]
         track_y = y + TRACK_Y[track]
-        left, right = BUS_X[net]
-        rect("Metal3", start + RISER_X - 0.3, track_y - TRACK_WIDTH / 2, right, track_y + TRACK_WIDTH / 2)
-        for offset in (-0.21, 0.21):
-            square("Via3", (left + right) / 2 + offset, track_y, 0.19)
-        extend(bus_span, net, track_y - 0.5, track_y + 0.5)
+        rect("Metal3", start + RISER_X - 0.3, track_y - TRACK_WIDTH / 2, BUS_X[net][1], track_y + TRACK_WIDTH / 2)
+        if net != "vss":
+            joint(net, track_y, 3)
 
 # SUBSTRATE STRIPS
 strip_length = 2 * ARRAY_RIGHT - 1.0
+vss_centre = sum(BUS_X["vss"]) / 2
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip_length:.3f}u", "l": "0.8u"})
 for row in STRIP_ROWS:
     for side in (1, -1):
@@ -179,28 +206,30 @@ for row in STRIP_ROWS:
         # the strip's own pSD stops 0.07 um short of the rows' pSD: fill the gap
         rect("pSD", -ARRAY_RIGHT, y - STRIP_GAP / 2, ARRAY_RIGHT, y + STRIP_GAP / 2)
         rect("Metal1", -strip_length / 2 + 0.23, y - 0.13, BUS_X["vss"][1], y + 0.13)
-        for offset in (-0.25, 0.25):
-            stack(BUS_X["vss"][0] + 0.75 + offset * 2, y, 1, 4)
+        for offset in (-0.5, 0.5):
+            stack(vss_centre + offset, y, 1, 4)
 label("Metal1", "vss", 0.0, gap_centre(1))
 
 # MIRROR AND CASCODES
 # Cascodes in a column beside the array's buses, the source buses s* on M3 to their right, then the mirror rows
 # with drains to the left and sources on the vdd tie at the right. One NWell holds them all.
-CASCODE_X = 99.5
+CASCODE_X = 119.5
 SOURCE_BUS_X = CASCODE_X + 3.7
 SOURCE_BUS_PITCH = 1.2
 LEFT_TIE_X = CASCODE_X + 11.0
 MIRROR_X = LEFT_TIE_X + 1.8
 MIRROR_RIGHT = MIRROR_X + 32.68
 RIGHT_TIE_X = MIRROR_RIGHT + 0.8
-MIRROR_Y = -26.0
+MIRROR_Y = -32.0
 MIRROR_PITCH = 3.0
+CASCODE_Y = -27.0
 CASCODE_PITCH = 9.0
 GATE_SPINE_X = MIRROR_X + 28.0  # over the gate of every row, l=8u included
 
-# (device, drain net) bottom to top; P1, P2 and P4 interleaved as ABCCBAABCCBA, so their gate centroids meet
-MIRROR_ROWS = [(pmos16, "sd"), (pmos16, "s3"), *[(pmos32, "s" + unit) for unit in "124421124421"],
-               (pmos16, "s3"), (pmos16, "sd"), (pmos8, "s5")]
+# (device, drain net) bottom to top; P1, P2 and P4 interleaved as ABCCBAABCCBA, so their gate centroids meet. An
+# off row (drain vdd) at each end of that block gives every matched row a like neighbour.
+MIRROR_ROWS = [(pmos16, "sd"), (pmos16, "s3"), (pmos32, "vdd"), *[(pmos32, "s" + unit) for unit in "124421124421"],
+               (pmos32, "vdd"), (pmos16, "s3"), (pmos16, "sd"), (pmos8, "s5")]
 # (source net, drain net), bottom to top; xpdc on top, where the gate line reaches its drain
 CASCODES = [("s5", "ibias"), ("s4", "iptat"), ("s3", "vb"), ("s2", "vr"), ("s1", "va"), ("sd", "pg")]
 SOURCE_BUSES = ["sd", "s1", "s2", "s3", "s4", "s5"]
@@ -227,22 +256,44 @@ for index, (cell, drain) in enumerate(MIRROR_ROWS):
     width = cell.bbox().width() * layout.dbu - 1.24  # Activ length
     x = MIRROR_RIGHT - width
     place(cell, x, y)
+    rect("Metal1", MIRROR_RIGHT - 0.23, y + 0.5, RIGHT_TIE_X + 0.5, y + 1.5)  # source to the vdd tie
+    if drain == "vdd":
+        # drain to the left tie, and the gate contacted above the row and strapped to the source bar
+        rect("Metal1", LEFT_TIE_X + 0.5, y + 0.5, x + 0.23, y + 1.5)
+        gate_x = MIRROR_RIGHT - 1.0
+        rect("GatPoly", gate_x - 0.15, y + 2.1, gate_x + 0.15, y + 2.38)
+        square("Cont", gate_x, y + 2.23, 0.16)
+        rect("Metal1", gate_x - 0.13, y + 1.9, MIRROR_RIGHT - 0.07, y + 2.36)
+        continue
     contact_drain(x + 0.15, y + 1.0)
     rect("Metal2", x + 0.3, y + 0.85, source_bus_x[drain] - 0.3, y + 1.15)
     reach(drain, y + 1.0)
     if drain in ("s1", "s2", "s4") and drain not in labelled:
         label("Metal2", drain, x - 0.5, y + 1.0)
         labelled.add(drain)
-    rect("Metal1", MIRROR_RIGHT - 0.23, y + 0.5, RIGHT_TIE_X + 0.5, y + 1.5)  # source to the vdd tie
 
-# gate spine in poly, contacted once above the top row
+# gate spine in poly, broken at the off rows; the top piece is contacted above the top row and the others in their
+# first gap, all joined by a Metal2 line over the spine
 spine_top = top_row_y + 2.53
-rect("GatPoly", GATE_SPINE_X - 0.25, MIRROR_Y - 0.18, GATE_SPINE_X + 0.25, spine_top)
+pieces = [[]]
+for index, (cell, drain) in enumerate(MIRROR_ROWS):
+    if drain == "vdd":
+        pieces.append([])
+    else:
+        pieces[-1].append(MIRROR_Y + MIRROR_PITCH * index)
+for piece in pieces[:-1]:
+    rect("GatPoly", GATE_SPINE_X - 0.25, piece[0] - 0.18, GATE_SPINE_X + 0.25, piece[-1] + 2.18)
+    gap_y = piece[0] + 2.5
+    square("Cont", GATE_SPINE_X, gap_y, 0.16)
+    square("Metal1", GATE_SPINE_X, gap_y, 0.6)
+    square("Via1", GATE_SPINE_X, gap_y, 0.19)
+rect("GatPoly", GATE_SPINE_X - 0.25, pieces[-1][0] - 0.18, GATE_SPINE_X + 0.25, spine_top)
 square("Cont", GATE_SPINE_X, top_row_y + 2.38, 0.16)
 rect("Metal1", GATE_SPINE_X - 0.3, top_row_y + 2.2, GATE_SPINE_X + 0.3, top_row_y + 2.9)
 square("Via1", GATE_SPINE_X, top_row_y + 2.7, 0.19)
+rect("Metal2", GATE_SPINE_X - 0.15, pieces[0][0] + 2.35, GATE_SPINE_X + 0.15, top_row_y + 2.85)
 
-cascode_y = [MIRROR_Y - 1.0 + CASCODE_PITCH * index for index in range(len(CASCODES))]
+cascode_y = [CASCODE_Y + CASCODE_PITCH * index for index in range(len(CASCODES))]
 gate_line_y = top_row_y + 2.7
 for (source, drain), y in zip(CASCODES, cascode_y):
     place(cascode, CASCODE_X, y)
@@ -255,8 +306,7 @@ for (source, drain), y in zip(CASCODES, cascode_y):
     if drain in BUS_X:
         left, right = BUS_X[drain]
         rect("Metal2", left, drain_y - 0.15, CASCODE_X + 0.3, drain_y + 0.15)
-        stack((left + right) / 2, drain_y, 2, 4)
-        extend(bus_span, drain, drain_y - 0.5, drain_y + 0.5)
+        joint(drain, drain_y, 2)
     elif drain == "pg":
         rect("Metal2", CASCODE_X - 3.0, drain_y - 0.15, GATE_SPINE_X + 0.15, drain_y + 0.15)
     else:
@@ -291,8 +341,9 @@ label("Metal1", "vdd", RIGHT_TIE_X + 0.5, MIRROR_Y + 10.0)
 rect("pSD", MIRROR_X - 0.18, MIRROR_Y - 0.4, MIRROR_RIGHT + 0.18, top_row_y + 2.75)
 rect("pSD", CASCODE_X - 0.18, cascode_bottom - 0.4, CASCODE_X + 2.86, cascode_y[-1] + 8.4)
 well_top = max(cascode_y[-1] + 8.0, top_row_y + 2.0) + 1.0
-rect("NWell", CASCODE_X - 1.0, cascode_bottom - 1.0, RIGHT_TIE_X + 1.62, well_top)
-rect("ThickGateOx", CASCODE_X - 1.0, cascode_bottom - 1.0, RIGHT_TIE_X + 1.62, well_top)
+well_bottom = min(cascode_bottom, tie_bottom) - 1.0
+rect("NWell", CASCODE_X - 1.0, well_bottom, RIGHT_TIE_X + 1.62, well_top)
+rect("ThickGateOx", CASCODE_X - 1.0, well_bottom, RIGHT_TIE_X + 1.62, well_top)
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/core.gds")
