@@ -12,6 +12,10 @@
 * With the default chgtol of 10 fC the step control stalled in an npn13G2 2 to 4 us into a 10 us ramp (timestep
 * too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through.
 .option chgtol=1e-16
+* KLU in place of Sparse 1.3, whose pivot order comes from the first time point, with the supply at 0 V and every
+* device off. That order moves with the corner and the cells, and at slow_cold and -20 C it has cost five times the
+* run time of tt.
+.option klu
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
@@ -20,6 +24,7 @@ btramp ramp_end 0 v = {tramp}
 .tran 0.2u {tramp + 300u} 0 0.5u
 .control
 run
+set power_up = $curplot
 
 * SETTLE
 let final = v(read)[length(v(read)) - 1]
@@ -28,9 +33,6 @@ meas tran last_out when error=0.1 cross=last
 let settle = (last_out - v(ramp_end)[0]) * 1e6
 if settle < 0
   let settle = 0
-end
-if abs(final - v(die)[0]) < 7
-  echo settle_us = $&settle
 end
 
 * COLLECTOR-EMITTER
@@ -42,5 +44,23 @@ if vecmax(v(xdut.vbcore)) > vce
   let vce = vecmax(v(xdut.vbcore))
 end
 echo vce_max_v = $&vce
+
+* DC READING
+* The final reading must match an operating point at the final supply. A failed operating point falls back to a
+* transient one, which can land in a false state, so the point counts only with the generator running.
+let supply_final = v(supply)[length(v(supply)) - 1]
+alter vsupply dc = $&supply_final
+op
+let dc_ptat_ratio = (v(xdut.vr) - v(xdut.ve)) / (8.617333e-5 * (v(die) + 273.15) * 2.0794415)
+echo dc_ptat_ratio = $&dc_ptat_ratio
+let final = {$power_up}.final
+let settle = {$power_up}.settle
+if abs(dc_ptat_ratio - 1) lt 0.1
+  let final_dc_error = final - v(read)
+  echo final_dc_error_c = $&final_dc_error
+  if abs(final_dc_error) lt 0.1 and abs(final - v(die)) lt 7
+    echo settle_us = $&settle
+  end
+end
 .endc
 .end
