@@ -44,3 +44,16 @@ def test_every_sample_must_pass():
     assert budget.all_pass(1.0) == 1.0
     with pytest.raises(SpiceError):
         budget.all_pass(1.2)
+
+
+def test_sized_qd_card_scales_only_its_n2_term():
+    card = {"qd_units": 48, "qd_is2": 2e-14, "qd_is1": 1e-19}
+    found = budget.sized(card, 36, 2.0)
+    assert found == {"qd_units": 36, "qd_is2": 4e-14, "qd_is1": 1e-19}
+    assert card["qd_is2"] == 2e-14 and card["qd_units"] == 48
+
+
+def test_qd_table_rows_in_order():
+    lines = budget.qd_table({(24, "slow_cold", 2.0): (1.5, 0.9, 1.4), (48, "slow_cold", 1.0): (-0.4, 0.3, 0.9)})
+    assert "   * - 24" in lines and "     - x2" in lines and "     - +1.500" in lines
+    assert lines.index("   * - 24") < lines.index("   * - 48")

@@ -5,7 +5,7 @@ import time
 import numpy as np
 
 from benches import model
-from tsense import montecarlo, reading, records
+from tsense import montecarlo, reading, records, spice
 from tsense.spice import ROOT, SpiceError
 
 NOTE = ROOT / "doc" / "error_budget.rst"
@@ -147,6 +147,54 @@ def option_table(result):
     return lines
 
 
+# QD SIZE AGAINST ITS UNCORNERED CURRENT
+# Each size of Qd with the model's n = 2 term of Qd (IBENP and IBEN in the card) at x1 and x2, on the conversion
+# refitted to the typical card of that size, at the corners where the trimmed error leans on it most
+QD_SIZES = (24, 36, 48)
+QD_SCALES = (1.0, 2.0)
+QD_CORNERS = ("slow_cold", "ss_hbt_bcs_cold")
+QD_SAMPLES = 100
+
+
+def sized(card, units, scale=1.0):
+    return dict(card, qd_units=units, qd_is2=card["qd_is2"] * scale)
+
+
+def refit(card, osdi, folder):
+    """A, B and C of the conversion fitted to the model's nominal-code sweep of one typical card."""
+    spice.run(montecarlo.code_deck([card], osdi, montecarlo.CORNERS["tt"]["vdd"]), folder, "refit", minutes=60)
+    columns = spice.table(folder / "nominal.txt", ["temp-sweep", "v(vb0)", "v(vptat0)"])
+    return reading.fit(reading.ratio(columns["v(vb0)"], columns["v(vptat0)"]), columns["temp-sweep"])
+
+
+def qd_options(cards, spreads, osdi, folder):
+    """{(size, corner, scale): (untrimmed at nominal matching, trimmed at nominal matching, trimmed worst of the
+    samples)}."""
+    result = {}
+    for units in QD_SIZES:
+        coefficients = refit(sized(cards["tt"], units), osdi, folder)
+        for corner in QD_CORNERS:
+            for scale in QD_SCALES:
+                card = sized(cards[corner], units, scale)
+                rng = np.random.default_rng(montecarlo.CORNERS[corner]["seed"])
+                groups = dict(montecarlo.GROUPS, qd=units)
+                drawn = [card, *(montecarlo.draw(card, spreads[corner], rng, groups=groups) for _ in range(QD_SAMPLES))]
+                found = montecarlo.errors(drawn, montecarlo.CORNERS[corner]["vdd"], coefficients, osdi, folder)
+                result[(units, corner, scale)] = (float(found["untrimmed_error"][0]), float(found["trimmed_error"][0]),
+                                                  float(np.max(found["trimmed_error"][1:])))
+    return result
+
+
+def qd_table(result):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Qd instances (Nx=8)", "     - Corner",
+             "     - n = 2 term of Qd", "     - Untrimmed at 27 C, nominal (C)", "     - Trimmed, nominal (C)",
+             f"     - Trimmed, worst of {QD_SAMPLES} (C)"]
+    for (units, corner, scale), (untrimmed, trimmed, worst) in result.items():
+        lines += [f"   * - {units}", f"     - {corner}", f"     - x{scale:g}", f"     - {untrimmed:+.3f}",
+                  f"     - {trimmed:.3f}", f"     - {worst:.3f}"]
+    return lines
+
+
 def table(budgets):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Share", "     - Corner", "     - Before trim, 27 C (C)",
              "     - After trim, -20 C (C)", "     - After trim, 85 C (C)"]
@@ -172,11 +220,11 @@ def main(arguments):
     coefficients = reading.load_coefficients()
     cards = {corner: montecarlo.read_card(ROOT / montecarlo.CARDS / "spec" / "model" / corner / "tsense_card.txt")
              for corner in montecarlo.CORNERS}
-    budgets = {}
+    budgets, spreads = {}, {}
     for corner in montecarlo.CORNERS:
         path = montecarlo.OUT / corner / "spread.json"
         try:
-            spread = json.loads(path.read_text())
+            spread = spreads[corner] = json.loads(path.read_text())
         except (OSError, ValueError) as error:
             raise SpiceError(f"no mismatch spreads at {path} ({error}); run make model-samples first") from None
         folder = OUT / corner
@@ -188,10 +236,12 @@ def main(arguments):
             print(f"{corner} {quantity}: largest systematic {largest(systematic)}, largest random {largest(random)}")
     folder = OUT / "options"
     folder.mkdir(parents=True, exist_ok=True)
-    spread = json.loads((montecarlo.OUT / OPTION_CORNER / "spread.json").read_text())
-    found = options(cards[OPTION_CORNER], spread, coefficients, model.compile_model(folder), folder)
-    records.write_table(NOTE, [*table(budgets), "", *option_table(found)])
-    for line in [*table(budgets), "", *option_table(found)]:
+    osdi = model.compile_model(folder)
+    found = options(cards[OPTION_CORNER], spreads[OPTION_CORNER], coefficients, osdi, folder)
+    sizes = qd_options(cards, spreads, osdi, folder)
+    lines = [*table(budgets), "", *option_table(found), "", *qd_table(sizes)]
+    records.write_table(NOTE, lines)
+    for line in lines:
         print(line)
     print(f"budget took {(time.time() - started) / 60:.1f} minutes")
     return 0
