@@ -7,9 +7,6 @@
 .include ../cells/tsense.spice
 .param vdd=3.3
 .option method=gear reltol=1e-4
-* KLU in place of Sparse 1.3, whose pivot order from the all-off first time point cost four times the run time at
-* slow_cold
-.option klu
 
 * SUPPLY, TOP AND PINS
 vsupply supply 0 dc {vdd}
