@@ -38,7 +38,7 @@ crossings: cells layout
 	$(PYTHON) -m tsense.crossings $(CORES)
 
 # Once, outside CI: the trim bench at the two crossings of the passives against the HBT on the extracted core, at
-# nominal matching and over 100 mismatch samples of another draw than the sign-off's, with the margin before trim.
+# nominal matching and over 50 mismatch samples of another draw than the sign-off's, with the margin before trim.
 # Writes the tables of doc/trim_seeds.rst.
 trim-seeds: cells layout
 	$(PYTHON) -m tsense.seeds $(CORES)
@@ -95,9 +95,10 @@ plots: cells layout
 # Once, outside CI, on the extracted core; each writes the table of its note in doc/ and prints its run time.
 .PHONY: qd-sensitivity vbe-range buffer-loads noise pin-current
 
-# Qd's IBENP, IBEIP and IBEN at x0.5 and x2 through the trim bench, and the doubled-IBENP study
+# Qd's IBENP, IBEIP and IBEN at x0.5 and x2 through the trim bench, and the doubled-IBENP study; QD_PARAMETERS=ibenp
+# runs one parameter alone, without the study
 qd-sensitivity: cells layout-check
-	$(PYTHON) -m tsense.qd_sensitivity $(CORES)
+	$(PYTHON) -m tsense.qd_sensitivity $(CORES) $(QD_PARAMETERS)
 
 vbe-range: cells layout
 	$(PYTHON) -m tsense.vbe_range $(CORES)

@@ -149,3 +149,15 @@ def test_printed_figures():
 def test_missing_or_garbled_figures_fail(output):
     with pytest.raises(SpiceError):
         qd_sensitivity.printed(output, ["trim_code", "trimmed_error_c"])
+
+
+def test_chosen_cases_keep_the_kit():
+    cases = qd_sensitivity.chosen(["ibenp"])
+    assert {case[2] for case in cases} == {"kit", "ibenp_x0.5", "ibenp_x2"}
+    assert len(cases) == len(qd_sensitivity.CORNERS) * len(qd_sensitivity.SAMPLES) * 3
+    assert qd_sensitivity.chosen([]) == qd_sensitivity.CASES
+
+
+def test_unknown_parameter_is_refused():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.chosen(["ibcn"])

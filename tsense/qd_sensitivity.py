@@ -305,11 +305,11 @@ def doubled_case(task):
 
 # TABLES
 
-def case_table(results):
+def case_table(results, cases=CASES):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Sample", "     - Case",
              "     - VB at 27 C (V)", "     - VB change (mV)", "     - Untrimmed error at 27 C (C)", "     - Trim code",
              "     - Trimmed error, worst (C)", "     - Trimmed error at -20 C (C)", "     - Trimmed error at 85 C (C)"]
-    for corner, sample, name, _, _ in CASES:
+    for corner, sample, name, _, _ in cases:
         value = results[(corner, sample, name)]
         kit = results[(corner, sample, "kit")]["vb"]
         lines += [f"   * - {corner}", f"     - {sample if sample else 'nominal'}", f"     - {name.replace('_x', ' x')}",
@@ -356,17 +356,28 @@ def study_table(fallbacks, startup):
     return lines
 
 
+def chosen(names):
+    """The cases of the named parameters (every one when none is named), the kit's card always among them."""
+    unknown = [name for name in names if name not in PARAMETERS]
+    if unknown:
+        raise SpiceError(f"no parameter {', '.join(unknown)} of Qd is studied")
+    names = names or PARAMETERS
+    return [case for case in CASES if case[3] is None or case[3] in names]
+
+
 def main(arguments):
     cores = int(arguments[0]) if arguments else 3
+    cases = chosen(arguments[1:])
     started = time.time()
+    # The doubled-IBENP study runs with the whole set of cases only
     tasks = [("loop", "kit", None, 1.0), ("loop", "ibenp_x2", "ibenp", 2.0), ("fallback", "ibenp_x2", "ibenp", 2.0),
-             ("startup", "ibenp_x2", "ibenp", 2.0)]
+             ("startup", "ibenp_x2", "ibenp", 2.0)] if len(cases) == len(CASES) else []
     cpu = 0.0
     with ProcessPoolExecutor(max_workers=cores) as pool:
-        cases = [pool.submit(run_case, case) for case in CASES]
+        futures = [pool.submit(run_case, case) for case in cases]
         studies = [pool.submit(doubled_case, task) for task in tasks]
         results = {}
-        for future in cases:
+        for future in futures:
             name, value = future.result()
             results[name] = value
             cpu += value["cpu_s"]
@@ -383,7 +394,9 @@ def main(arguments):
             else:
                 startup = value
             print(f"{kind} {name}: {value}", flush=True)
-    table = [*case_table(results), "", *loop_table(loops), "", *study_table(fallbacks, startup)]
+    table = case_table(results, cases)
+    if tasks:
+        table += ["", *loop_table(loops), "", *study_table(fallbacks, startup)]
     records.write_table(NOTE, table)
     (corner, sample, name), figure = worst_case(results)
     print(f"qd-sensitivity: worst trimmed error {figure:.3f} C ({corner}, sample {sample}, {name})")
