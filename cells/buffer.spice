@@ -8,9 +8,21 @@ xload out pbias vdd vdd sg13_hv_pmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=2
 
 * INPUT PAIR
 * Wide and short, so the pair runs in weak inversion. Its gm divides the mirror's share of the offset, and for its
-* area it holds less gate charge to kick back into the high-impedance trim tap when the output steps.
-xpair_inn mirror inn tail vdd sg13_hv_pmos w=90u l=2u as=30.6p ad=30.6p ps=180.68u pd=180.68u $ 0.47 mV offset sigma
-xpair_inp first inp tail vdd sg13_hv_pmos w=90u l=2u as=30.6p ad=30.6p ps=180.68u pd=180.68u
+* area it holds less gate charge to kick back into the high-impedance trim tap when the output steps. Each side is
+* six 15/2 instances (90/2, 180 um2, 0.47 mV offset sigma for the pair).
+xpair_inn1 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inn2 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inn3 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inn4 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inn5 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inn6 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+
+xpair_inp1 first inp tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inp2 first inp tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inp3 first inp tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inp4 first inp tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inp5 first inp tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpair_inp6 first inp tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * LOAD MIRROR
 * Long for offset, and narrow so that the mirror pole (about 2 MHz) does not slow the settling
