@@ -94,7 +94,7 @@ def test_compile_fails_on_a_garbled_source(tmp_path):
 # 10 Rpt and the selected taps, and VB is Q3's law at Ipt over 4 units.
 
 CARD = {"q1_is": 8e-17, "q1_n": 1, "q1_xti": 0, "q1_eg": 0, "q2_is": 1e-17, "q2_n": 1, "q2_xti": 0, "q2_eg": 0,
-        "q3_is": 1e-17, "q3_n": 1, "q3_xti": 0, "q3_eg": 0, "qd_units": 0, "q2_units": 8, "rpt": 27.5e3, "ru": 300}
+        "q3_is": 1e-17, "q3_n": 1, "q3_xti": 0, "q3_eg": 0, "qd_units": 0, "q1_units": 64, "q2_units": 8, "rpt": 27.5e3, "ru": 300}
 
 
 def run_card(tmp_path, code):
