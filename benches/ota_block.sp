@@ -71,15 +71,15 @@ meas ac phase_at_ugf_deg find phase at=ugf_hz
 * OFFSET SHARES
 * Each device's threshold is moved by 1 mV in turn and the offset found again. The weights, summed in squares with
 * the kit's sigmas (4.5 mV um pmos, 7 mV um nmos), give each group's share of the offset sigma. Only the inn side
-* is moved and the other side is taken as its mirror image. The 22 pair devices of a side share one bias, so one
-* of them stands for all, and the first load stack stands for the second.
+* is moved and the other side is taken as its mirror image. The 12 pair devices of a side share one bias, so one
+* of them stands for all.
 let old = @n.xdut.xinn1.nsg13_hv_pmos[delvto]
 set old = $&old
 let new = old + 1m
 alter @n.xdut.xinn1.nsg13_hv_pmos[delvto] = $&new
 dc vid $low $high 10u
 meas dc shifted when v(ng)=v(ngref)
-let vos_pair_mv = sqrt(2*22)*abs(shifted - $vos)/1m*4.5/sqrt(100)
+let vos_pair_mv = sqrt(2*12)*abs(shifted - $vos)/1m*4.5/sqrt(100)
 set vos_pair_mv = $&vos_pair_mv
 alter @n.xdut.xinn1.nsg13_hv_pmos[delvto] = $old
 
@@ -95,7 +95,7 @@ foreach name @n.xdut.xload1.nsg13_hv_nmos[delvto] @n.xdut.xload2.nsg13_hv_nmos[d
   set load = $&total
   alter $name = $old
 end
-let vos_load_mv = sqrt(2*2*$load)*7/sqrt(100)
+let vos_load_mv = sqrt(2*$load)*7/sqrt(100)
 let vos_sigma_mv = sqrt($vos_pair_mv^2 + vos_load_mv^2)
 echo "vos_pair_mv = $vos_pair_mv"
 echo "vos_load_mv = $&vos_load_mv"

@@ -90,7 +90,7 @@ def copies_deck(corner, temperature, kind, batch=0):
         elif kind == "ota":
             lines += [f"xota_{copy} vdd 0 ota_in inn_{copy} ota_{copy} ibias ota",
                       f"vshift_{copy} ota_{copy} inn_{copy} dc {OTA_SHIFT}",
-                      f".nodeset v(ota_{copy})={OTA_SHIFT + OTA_INPUT} v(xota_{copy}.mirror)=0.83 "
+                      f".nodeset v(ota_{copy})={OTA_SHIFT + OTA_INPUT} v(xota_{copy}.mirror)=0.94 "
                       f"v(xota_{copy}.tail)=1.79 v(xota_{copy}.pbias)=2.26"]
         else:
             lines += [f"xbuffer_{copy} vdd 0 buffer_in buffer_{copy} buffer_{copy} ibias buffer",
