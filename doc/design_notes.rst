@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut: what failed, why, and what fixed it. Figures
+Each entry is a design failure met while building tsense: what failed, why, and what fixed it. Figures
 come from block schematic benches at the corner named, before trim, unless the entry says otherwise.
 
 Core and PTAT resistor
@@ -25,6 +25,40 @@ Core and PTAT resistor
   in phase. Fix: a Miller capacitor (cap_cmim 60 um x 60 um) from ng to the cascode gate line, which sets the
   crossover at 11 to 20 kHz.
 
+- **One small rhigh unit carried most of the resistor mismatch.** Each stack of Rpt and Rf held one rhigh of
+  1u x 1.4u, whose resistance spread 4.0% sigma (200 copies at tt), against 0.59% for a 1u x 9.57u rppd unit. With
+  a 7% share of Rpt it gave most of the resistor share of the error before trim (0.63 to 0.77 C sigma). Fix: a
+  4u x 6.3u unit, 18 times the area, 2226 Ohm against 2230 Ohm at tt so that Rpt and its rhigh share stay. Rf takes
+  the unit from rptat.spice, as it takes the rppd length. Area: about 25 um2 more a stack, no current.
+- **Qd's uncornered IBENP pushed the trimmed error past 2.0 C.** With Qd's IBENP doubled, slow_cold sample 9 trimmed
+  to code 8 and read 2.137 C at 85 C (the kit's card: 0.711 C, untrimmed -3.704 C, as in the sign-off run), from two
+  cases of the Qd sensitivity record run alone on the earlier core with the kit's mismatch sections. Cause: IBENP is
+  Qd's n = 2 current and about half of Icd, so it changes the curvature of VB, which the one-point trim cannot
+  remove, and its shift adds to the one that the sample and the corner already give at 85 C. We weighed Qd's size on
+  the model in exploratory runs on the earlier core's cards, which were not kept as a record (``make budget`` now
+  writes the same comparison as its Qd table, and has not yet been run on the present sizes). A smaller Qd lowers
+  the IBENP term, but it raises the trimmed error that the kit's own card leaves at the ss crossing and the
+  untrimmed shift at both crossings, so 36 instances gained little at the ss crossing where 24 cost the margin
+  before trim. Qd stays at 48 Nx=8. The record on the present sizes is still to be run (signoff/pending).
+
+Margin before trim
+------------------
+
+- **The crossed corners used up the untrimmed row.** The sign-off corners tie the HBT corner to the passives'
+  corner, and there the two shifts of the untrimmed reading cancel to within 0.4 C. Crossed, they add: +1.52 C at
+  ss, 3.0 V, -20 C with res and cap wcs against HBT bcs, and -1.69 C at ff, 3.6 V, 85 C with res and cap bcs against
+  HBT wcs (signoff/crossed.toml on the earlier core, nominal matching). With the untrimmed sigma of 1.73 to 1.81 C
+  of the model's 1000 samples a corner (doc/model_samples.rst, earlier sizes), the reading plus four sigma reached
+  about 8.9 C against 7 C. Cause: the random shares of the budget (doc/error_budget.rst, earlier sizes) were the HBT
+  area mismatch at 1.28 to 1.34 C, the resistor mismatch at 0.63 to 0.77 C, the OTA offset at 0.63 to 0.66 C, each
+  buffer's offset at 0.28 to 0.40 C and the mirror at 0.31 to 0.37 C. Fix: the largest shares were cut where it
+  costs area and no current. Q1 became 256 Nx=2 instances (area-ratio sigma 1.77% to 1.40%), the rhigh unit 18 times
+  the area (4.0% to about 1% a unit) and the buffer pair a weak-inversion 90/2 (1.42 mV to 0.54 mV). A larger OTA
+  was built and taken back, since it stalled the operating points (below). The entries of each block give their own
+  figures. The systematic shifts stay: they come from VB's shift with the HBT corner and with Ipt through the corner
+  of Rpt, and a smaller Qd trades one for the other. The supply current stays at 32.3 uA at tt. The margin that
+  results is not yet recorded on the model or on transistors (signoff/pending).
+
 Drawn core
 ----------
 
@@ -42,6 +76,20 @@ Drawn core
   array.
 - **One row of emitters floated (M4.c1 and an extra device in LVS).** The vss bus stopped short of the emitter
   connection of the bottom row. Fix: the bus reaches every row.
+
+- **Q1's area ratio led the error before trim.** The kit draws each npn13G2 instance's emitter area with 10% sigma
+  whatever its Nx, so 64 Nx=8 units of Q1 against 64 of Q2 gave 1.77% sigma on the area ratio, 1.28 to 1.34 C of
+  the error before trim. Fix: Q1 is 256 Nx=2 units, with the same 512 emitters and current (the card's IS is linear
+  in Nx, so Q1's Vbe stays), for 0.1 sqrt(1/256 + 1/64) = 1.40%. The array grew to 21 rows: 16 rows of 16 Q1 and
+  3 Qd, three rows of Q2 and Q3, and a dummy row at each edge, with 105 Nx=2 dummies. The core grew from
+  233 x 141 um to 270 x 155 um (42,000 um2), with no added current. The nominal trim bench at tt takes 146 s
+  against 88 s, because the extracted netlist holds 477 npn13G2 against 252.
+- **Single cuts joined the HBT rows to the vss bus,** which put 10 to 20 uV between rows carrying 0.2 to 1 uA.
+  Fix: 3 x 4 Via2 and 6 x 4 Via3 arrays where each emitter line meets the vss bus, and 3 x 3 Via3 where each track
+  meets its bus. Above three rows of cuts the kit's rule asks 0.29 um between cuts in one direction.
+- **P1 held both ends of the mirror block.** Fix: an off w=2u l=32u row (gate, source, drain and well on vdd) at
+  each end of the P1, P2 and P4 rows, so every matched row sees a like neighbour. The poly gate spine is broken at
+  these rows and its pieces are joined in Metal2.
 
 Error amplifier and start-up
 ----------------------------
@@ -78,6 +126,19 @@ Error amplifier and start-up
   5 us edge), and with a 1 us step limit. Fix: a 2u/1u clamp, 10 us edges and the 0.5 us step limit. The release
   case adds about 45 s to a run at -20 C and 25 s at 85 C.
 
+- **A larger OTA stalled the operating points.** With 22 pair instances and two 12-deep load stacks a side
+  (2200 and 2400 um2 of gate a side, no added current) the OTA's offset sigma fell from 0.20 to 0.25 mV to 0.13 to
+  0.15 mV (tt, two draws of 30 samples), a cut of the OTA's share before trim from about 0.65 C to 0.40 C. The larger
+  load slowed the mirror pole, so the core loop's phase margin fell from 58.7 to 46.9 deg at fast_hot (limit
+  45 deg) and ptat_startup at slow_cold rose from 47.5 to 59.9 us. With 24 pair instances a side loop_core found no
+  operating point at tt. Together with the resized buffer, the fresh operating point of code 1 at slow_cold failed
+  dynamic gmin, true gmin and source stepping (about 100 s, then a transient operating point that stopped), and the
+  Gray-order code sweep of trim_range at the ss crossing ran past its 20-minute limit. With the old OTA that sweep
+  took 110 to 124 s, with the old or the resized buffer, while with the larger OTA and the old buffer it had not
+  ended after 3 minutes. Code 1 at slow_cold converged in 11 to 13 s with either block resized alone. Cause: not
+  found. Fix: the OTA is back at 12 pair instances and one 12-deep load stack a side, and its share of the error
+  before trim stays.
+
 Trim network and output buffer
 ------------------------------
 
@@ -95,8 +156,20 @@ Trim network and output buffer
   1.97 us. Fix: back to 2/24, which leaves the buffer offset open (see below).
 - **Kickback into the trim tap.** The pair's gate charge kicked the tap (about 330 kOhm) by up to -24 mV, with a
   0.25 us recovery, and settling took 1.60 us at slow_cold with a 7/7 pair. Fix: a 6/6 pair and minimum-width
-  mux devices, 1.15 us. This costs offset: 1.5 mV sigma per buffer (30 samples at tt), against a 0.1 C budget
-  line before trim. It stays open.
+  mux devices, 1.15 us. This cost offset: 1.5 mV sigma per buffer (30 samples at tt), against a 0.1 C budget
+  line before trim, which the next entry takes up.
+- **Buffer offset halved with a weak-inversion pair.** The 6/6 pair and 2/24 mirror gave 1.42 mV of offset sigma
+  (100 followers at 0.6 V, tt), about 1.06 mV from the pair and about as much again from the mirror through a gm
+  ratio of 0.58, so each buffer carried 0.28 to 0.40 C of the error before trim. A 2/48 mirror alone put its pole
+  below the unity-gain frequency, and the sampling settle rose to 2.03 us at slow_cold. A 12/12 pair alone kicked
+  the trim tap, and vptat took 1.64 us. Fix: a 90/2 pair (six 15/2 instances a side, each its own mismatch draw)
+  in weak inversion, whose gm of 18 uS against 5.7 uS divides the mirror's share, with a 2/20 mirror. The Miller
+  capacitor was raised to 1.47 pF to keep the unity-gain frequency near 2 MHz, and the nulling resistor cut to
+  rhigh l=15u (49 kOhm). Offset sigma is 0.54 mV at tt (0.62 mV at slow_cold, 0.59 mV at fast_hot). Sampling
+  settle is 1.36 us at slow_cold, and the margin is 69.3 deg at fast_hot with 2 pF and 63.5 deg with 3 pF, within
+  a few percent of the old cut. A larger nulling resistor left a slow tail on vb (1.43 us at l=16u, 1.90 us at
+  l=25u), and a smaller one took the 3 pF margin below 62 deg. The two buffers grow by about 1870 um2 of device
+  area (per buffer: Miller capacitor +670 um2, pair gate +290 um2) and draw the same current.
 - **The trim step left 1% of margin.** Once Rf was built from Rpt's shortened rppd units (l=9.57u) the string
   unit of rppd 2u/2.2u came to 0.108% of Rt, and the first whole sign-off run gave a largest step of 0.198 C at
   fast_hot against the 0.2 C limit (reach 10.93 C at slow_cold against 10 C). Fix: string unit l=2.09u, about
@@ -161,3 +234,22 @@ Benches
   and its first code sweep ran past four minutes, against 40 s for the 1000 cards of the model's sample run.
   Cause: the time of one deck grows faster than its number of instances. Fix: the cards run 500 to a deck
   (about 10 s a deck), and the results are joined in order.
+- **Power-up at slow_cold and -20 C ran four to five times as long as at tt.** The start-up bench took 299 s for the
+  10 us ramp against 71 s at tt and -20 C, with the same time points and Newton iterations (1102 against 1121
+  accepted, 174 against 177 rejected, 3490 against 3561 iterations) and no "timestep too small" or source stepping.
+  Factorization took 256 s of it against 45 s. Cause: Sparse 1.3 takes its pivot order from the first time point,
+  with the supply at 0 V and every device off, and at slow_cold that order left 166k fill-ins against 36k at tt.
+  The order moves with small changes of the cells. Fix: ``.option klu`` in startup.sp, ptat_startup.sp and idd.sp.
+  KLU takes the same steps, and the settle time and vce_max agree within 3 ns and 1 uV. Every power-up run now
+  takes 17 to 58 s. KLU reports a singular matrix on the first Newton step from the all-off state, and gmin
+  stepping takes over, as it did with Sparse.
+- **KLU broke operating points at full supply.** In the sampling bench, whose run starts from an operating point
+  with the supply up, KLU ended in a singular matrix in the trim string at slow_cold, gmin and source stepping
+  failed, and the transient operating point stopped with "timestep too small"; the trim bench failed the same way
+  at tt. Fix: KLU only in the power-up decks, whose first point has the supply at 0 V; sampling and the DC benches
+  keep Sparse.
+- **A power-up could end away from its DC state and still pass.** The start-up bench printed settle_us whenever the
+  final reading lay within 7 C of the die temperature. Fix: an operating point at the final supply follows the
+  transient. It counts only with the PTAT resistor voltage within 10% of (kT/q) ln 8, and settle_us is printed
+  only when the final reading lies within 0.1 C of it. The difference is printed as final_dc_error_c (at most
+  1.0e-5 C over the 12 runs), and a run cut short 40 us after the ramp gave 1.18 C and no figure.

@@ -137,3 +137,159 @@ its own benches. Each finding is a case that was shown.
      - trim_range takes every code in one DC sweep in Gray order, one pin changing a step, with fresh points as
        the fallback: 99 to 109 s a corner on the extracted core against 589 s
      - the whole CI run on a fresh clone with the extracted core and the model bench: 1555 s; bench times of that run in the README
+
+Review of the drawn core, the model and the records
+---------------------------------------------------
+
+The drawn core, the model, the budget, the records and the datasheet were run whole on a fresh clone and read
+against the circuits, the layout and the benches. Each finding is a case that was shown by a run or by the lines
+cited. Rows that later work fixes say so and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The trimmed error passes 2.0 C with Qd's IBENP doubled: slow_cold sample 9 trims to code 8 and reads
+       +2.14 C at 85 C; IBENP follows no corner, and the recorded run was at tt only
+     - serious
+     - open: the Qd sensitivity record now runs at slow_cold, fast_hot and both crossed corners, at nominal
+       matching and at sample 9 with the kit's mismatch sections, and it reproduced the case on the earlier core
+       (2.137 C, code 8); Qd's size was weighed on the model against the crossing shift and stays at 48 Nx=8;
+       the record has not been run on the present sizes
+     - ``make qd-sensitivity`` and the Qd table of ``make budget``, neither yet run on the present sizes;
+       signoff/pending (qd-sensitivity-record)
+   * - The layout check counted ``m=`` as separate instances, so an extracted netlist collapsed to one
+       ``npn13g2 nx=1 m=64`` line per net passed, though the kit draws one mismatch sample per instance line
+     - serious
+     - the check counts instance lines per net and Nx, and a line with m > 1 in a matched group (Q1, Q2, Q3, Qd,
+       and the mirror's P1, P2 and P4 on s1, s2 and s4) is a violation; the mirror's PMOS lines are counted
+       against the schematic as well; an instance line it cannot parse stops the check
+     - tests/test_layout_check.py (extracted_match.spice with m=2 now fails, one m > 1 case a group, garbled
+       lines); ``make layout-check`` in CI
+   * - The noise of a reading is integrated only to each buffer's -3 dB frequency (0.069 C rms, against 0.116 C
+       to 100 MHz)
+     - serious
+     - open: the noise bench is to integrate until the spectrum has fallen away, at the three corners
+     - not covered yet
+   * - About 76% of the VB spread reduction (ratio 1.96) is dilution; IS alone at its corner factors gives 1.59
+     - serious
+     - open: the split between Qd's tracking of IBEI and dilution is to be recorded and stated
+     - not covered yet
+   * - The model's m3, m4 and offsets come from the whole-circuit run it is compared with, m1 is fixed, and only
+       two codes are compared
+     - serious
+     - open: every parameter is to come from a block run, and the readings compared at every visited code
+     - not covered yet
+   * - The planted Rf fault moves no figure of the model; it is caught only because the model fixes Rf at ten
+       Rpt
+     - serious
+     - open: a slip planted in the generator that a block run carries into the model's figures
+     - not covered yet
+   * - The datasheet's typ (0.007 C) is the conversion's residual on its own fit, below its min; min and max
+       come from 10 draws
+     - serious
+     - open: typ as the median over mismatch at tt, min and max from the 100-seed and 1000-sample records
+     - not covered yet
+   * - The budget's odds for the stretch row take the sample yield to the 30th power, though the same 10 draws
+       repeat at three corners
+     - serious
+     - open: the odds are to use the 10th power
+     - not covered yet
+   * - The power-up bench accepted a final reading up to 7 C away from the die temperature, so a power-up that
+       ended in a wrong state could still print a settle time
+     - minor
+     - an operating point at the final supply follows the transient; it counts only with the PTAT resistor voltage
+       within 10% of (kT/q) ln 8, and settle_us is printed only when the final reading lies within 0.1 C of it
+     - startup_settle in CI (final_dc_error_c printed beside it); a run cut short 40 us after the ramp gave
+       1.18 C and no figure (by hand, on the bench's own deck)
+   * - Single cuts join the HBT rows to the vss bus, which puts 10 to 20 uV between emitters carrying 0.2 to 1 uA
+       (0.06 to 0.11 C before trim), not simulated with capacitance-only extraction
+     - minor
+     - via arrays: 3 x 4 Via2 and 6 x 4 Via3 where each emitter line meets the vss bus, 3 x 3 Via3 where each
+       track meets its bus
+     - DRC and LVS of signoff/core.toml in CI; the wiring's resistance is still not simulated, since the
+       extraction holds capacitance only
+   * - The mirror stack has no end dummies, so P1 holds both end rows of the matched block
+     - minor
+     - an off w=2u l=32u row (gate, source, drain and well on vdd) at each end of the P1, P2 and P4 block, in the
+       schematic too
+     - LVS of signoff/core.toml in CI; ``make layout-check`` (the mirror counts leave the off rows out, P1, P2
+       and P4 centroids 0.000 um)
+   * - The Rf fault patches the generated cells/trim.spice, which regenerating undoes
+     - minor
+     - open: the slip is to be planted in the generator
+     - not covered yet
+   * - Records: 5.31 C and 5.55 C are different rows, the README's model figures predate the last model bench,
+       two tt sigmas from the same draws differ, the budget's "curvature" is the model's own residual, the Q1
+       against Q2 share also holds Q3 and Qd, and the pin current has no record
+     - minor
+     - open: the restated datasheet and budget are later work; the figures that this change adds to the
+       README and the records name their run
+     - not covered yet
+
+Review of the work plan for margin, the model and the drawn IP
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The margin target before trim and the Qd demand pull against each other: IBENP x2 moves the untrimmed
+       reading +1.96 C at tt, so at the ss crossing 1.53 + 1.96 + 4 x 1.21 = 8.3 C, while Qd open roughly
+       doubles the HBT corner shift
+     - serious
+     - Qd was weighed first (it stays at 48 Nx=8), and each Qd case records its untrimmed reading beside its
+       trimmed error; the margin target is held on the kit's own card; sampling_settle and trim_step are kept as
+       budgets
+     - ``make qd-sensitivity``, and the margin tables that ``make model-samples`` and ``make trim-seeds`` write,
+       none yet run on the present sizes (signoff/pending); sampling_settle and trim_step in CI
+   * - Sampled rows at the crossed corners would reuse the sign-off's ten draws (within -4.84 C, while other
+       draws reached +7.04 C) and add about 2,300 core-seconds to CI
+     - serious
+     - signoff/crossed.toml runs the two crossings at nominal matching; the sampled crossings live in the model's
+       1000 samples and in the sampled trim record (50 samples a crossed corner), which takes another draw
+       (``--seed 2``)
+     - signoff/crossed.toml in CI; ``make model-samples`` and ``make trim-seeds`` (not yet run on the present
+       sizes)
+   * - The simulation load of the margin work: Qd cases at four corners with ten samples and 100 seeds at four
+       corners are 640 trim runs, about 2.3 hours of the whole machine
+     - serious
+     - the design was iterated on the model in exploratory runs (500 samples a corner and option, not kept as a
+       record); the transistor confirmation runs at the two crossed corners only, over 50 samples a corner, and
+       the Qd cases at nominal matching and sample 9
+     - doc/design_notes.rst (Margin before trim); ``make trim-seeds`` and ``make qd-sensitivity``, not yet run on
+       the present sizes
+   * - Requiring equal trim codes makes the model's agreement a coin toss (one step is 0.19 C)
+     - serious
+     - open: readings are to be compared at every code either search visits, codes more than two steps apart
+       failing
+     - not covered yet
+   * - The start-up fault is lost once start-up is drawn, since the patch edits only cells/startup.spice
+     - serious
+     - open: the patch is to cover the schematic and the layout script once start-up is drawn
+     - not covered yet; start-up is still a schematic, so the patch reaches what sign-off simulates today
+   * - The Qd sensitivity record built its HBT card from the plain sections, which hold no per-instance draw
+     - minor
+     - a sampled case takes the card and its parameters from the kit's mismatch sections and the seed of the
+       sample, with the blocks in the sign-off tool's order; on the core as it was, sample 9 at slow_cold gave
+       -3.704 C untrimmed and 0.711 C trimmed, as in the sign-off run
+     - tests/test_qd_sensitivity.py (headers of a sample and of nominal matching); ``make qd-sensitivity``
+   * - More files name rptat than the planned split lists (loop_buffer_load, plots.toml, the test bench's block
+       list)
+     - minor
+     - open: the split into the resistor array is later work
+     - not covered yet
+   * - Q1's Vbe at fast_hot and 3.0 V is already below the card's range, and more instances at the same current
+       lower it by about 18 mV a doubling
+     - minor
+     - Q1 keeps its 512 emitters and its current as 256 instances of Nx=2, and the card's IS is linear in Nx, so
+       its Vbe does not move
+     - ``make vbe-range`` (doc/vbe_range.rst)

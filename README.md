@@ -17,15 +17,16 @@ CMOS" (IEEE Electron Device Letters, vol. 36, no. 11, November 2015), sections I
        │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
        │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► trim: Rf + 128-tap rppd string + tap mux ─► buffer ─► vptat
        │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated, port qd) ────────────────────► buffer ─► vb
-       │    │   └── vr ◄── rptat ◄── ve ── Q1 (64 x Nx=8), diode ◄┘  │
+       │    │   └── vr ◄── rptat ◄── ve ── Q1 (256 x Nx=2), diode ◄┘ │
        │    └────── va ◄──────────────────── Q2 (64 x Nx=1), diode ◄─┘
  vss ──┴───────────────────────────────────────────────────────────────────────────────
  trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
 ```
 
-The core (Q1, Q2, Q3, Qd, their cascoded PMOS mirror and 76 Nx=2 dummies) is drawn common-centroid in KLayout
-Python from the kit's PCells (`layout/core.py`, `make layout`), 233 x 141 um, and every row of the specification
-runs on its extracted netlist. The other blocks are schematics with junction areas and estimated wire loads.
+The core (Q1, Q2, Q3, Qd, their cascoded PMOS mirror with an off row at each end of its matched block, and 105 Nx=2
+dummies) is drawn common-centroid in KLayout Python from the kit's PCells (`layout/core.py`, `make layout`),
+270 x 155 um, and every row of the specification runs on its extracted netlist. The other blocks are schematics
+with junction areas and estimated wire loads.
 
 ![drawn core](doc/core_layout.png)
 
@@ -145,6 +146,7 @@ reason, and SIGNOFF FAIL means that something failed that is not listed. Two con
 |---|---|---|
 | `signoff/tsense.toml` | models | every row of the specification (`signoff/tsense.limits.toml`, a copy of the locked limits) at tt, slow_cold and fast_hot, on the extracted core with the other blocks as schematics, the Verilog-A model against the transistors, and the planted start-up and Rf-unit faults |
 | `signoff/core.toml` | analog | the drawn core: DRC, LVS, extraction, its own row (the PTAT resistor voltage over (kT/q) ln 8 on the extracted netlist) and the planted centroid fault |
+| `signoff/crossed.toml` | models | the project's own rows at the two crossings of the passives against the HBT (ss, 3.0 V, -20 C with res and cap wcs and HBT bcs; ff, 3.6 V, 85 C with res and cap bcs and HBT wcs), at nominal matching: trimmed error, untrimmed error at 27 C, trim span and step |
 
 The IP holds no synthesised logic: the static trim code is decoded by the transistor mux of the trim cell, so the
 specification's logic checks (logic, Liberty, timing arcs) have nothing to judge and are reported as not
@@ -153,7 +155,9 @@ applicable. Stretch rows are printed and gate nothing; the one that is missed (u
 
 Our own layout check (`make layout-check`, `layout/check.py`) measures LU.b, the wide-metal spacing rules, the
 centroid of each matched group (Q1 against Q2, Q3 and Qd, and P1 against P2 and P4) from the drawn shapes and
-their wiring, and the npn13g2 instances and their nx on each net of the extracted netlist against the schematic.
+their wiring, and the instance lines of each matched group in the extracted netlist against the schematic: the
+npn13g2 lines and their nx on each net, and the mirror's PMOS lines on s1, s2 and s4. The kit draws one mismatch
+sample per instance line, so a line with m > 1 in a matched group fails.
 
 ## Running
 
@@ -171,13 +175,13 @@ These targets run outside CI and write the records named beside them:
 
 | Target | Record |
 |---|---|
-| `make crossings` | doc/crossings.rst, the shortest bench of each block at six crossings of process, passives, supply and temperature |
-| `make trim-seeds` | doc/trim_seeds.rst, the trim bench over 100 mismatch samples at slow_cold and fast_hot |
+| `make crossings` | doc/crossings.rst, the shortest bench of each block at ten crossings of process, passives, supply and temperature |
+| `make trim-seeds` | doc/trim_seeds.rst, the trim bench at the two crossed corners at nominal matching and over 50 mismatch samples of another draw than the sign-off's, with the margin before trim |
 | `make qd-sweep` | Icd/Ipt and VB against the sizes of Qd and Q3 at the HBT corners (printed) |
 | `make fit` | tsense/coefficients.spice, the conversion refitted on the typical sweep of the extracted core |
-| `make model-samples` | doc/model_samples.rst, the model bench at every corner, then the model over 1000 mismatch samples a corner |
-| `make budget` | doc/error_budget.rst, the error split into its shares (after `make model-samples`) |
-| `make qd-sensitivity` | doc/qd_sensitivity.rst, Qd's IBENP, IBEIP and IBEN at x0.5 and x2 |
+| `make model-samples` | doc/model_samples.rst, the model bench at the three corners and the two crossed corners, then the model over 1000 mismatch samples a corner, with the margin before trim |
+| `make budget` | doc/error_budget.rst, the error split into its shares at the five corners, the design options and Qd's size against its n = 2 current (after `make model-samples`) |
+| `make qd-sensitivity` | doc/qd_sensitivity.rst, Qd's IBENP, IBEIP and IBEN at x0.5 and x2 at slow_cold, fast_hot and both crossed corners, at nominal matching and at sign-off sample 9 |
 | `make vbe-range` | doc/vbe_range.rst, each HBT's Vbe against the model card's range |
 | `make buffer-loads` | doc/buffer_loads.rst, the buffers' phase margin from 0.5 to 4 pF |
 | `make noise` | doc/noise.rst, the noise of each output and of one reading, from .noise |
