@@ -9,9 +9,6 @@
 .include reading.spice
 .param vdd=3.3
 .option method=gear reltol=1e-4
-* KLU in place of Sparse 1.3, whose pivot order from the all-off first time point cost four times the run time at
-* slow_cold
-.option klu
 * With the default chgtol of 10 fC the step control stalled in an npn13G2 2 to 4 us into a 10 us ramp (timestep
 * too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through.
 .option chgtol=1e-16

@@ -15,17 +15,17 @@ UNIT_STEPS = 11
 SWEEPS = ("dc temp 85 -20 -1", "dc temp -20 85 1")
 
 # UNIT DRIVES
-# Currents per unit span the operating range of each group at every corner: Q1 and Q2 carry Ipt over their count,
-# Q3 what Qd leaves of Ipt over its count, and Qd about Ipt/100 per Nx=8 unit. The spans are given for the counts
-# below and scale with the core's own.
+# Currents per instance span the operating range of each group at every corner: Q1 and Q2 carry Ipt over their
+# count, Q3 what Qd leaves of Ipt over its count, and Qd about Ipt/100 per instance. The spans are given for the
+# instance counts below and scale with the core's own counts.
 DRIVES = {
-    "q1": ("diode", 64 * 8, 15e-9, 60e-9),
+    "q1": ("diode", 64, 15e-9, 60e-9),
     "q2": ("diode", 64, 15e-9, 60e-9),
     "q3": ("diode", 4, 100e-9, 500e-9),
-    "qd": ("saturated", 48 * 8, 5e-9, 60e-9),
+    "qd": ("saturated", 48, 5e-9, 60e-9),
 }
 GROUPS = testbench.hbt_groups()
-UNITS = {name: (f"npn13G2 Nx={nx}", connection, low * reference / (count * nx), high * reference / (count * nx))
+UNITS = {name: (f"npn13G2 Nx={nx}", connection, low * reference / count, high * reference / count)
          for name, (connection, reference, low, high) in DRIVES.items() for count, nx in [GROUPS[name]]}
 RESISTOR_CURRENT = 2e-6
 # Generator quantities and their vectors in the probed top

@@ -9,10 +9,9 @@
 .param vdd=3.3
 .option method=gear reltol=1e-4
 * With the default chgtol of 10 fC the step control stalled in an npn13G2 2 to 4 us into a 10 us ramp (timestep
-* too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through.
-.option chgtol=1e-16
-* KLU in place of Sparse 1.3, which spent about two thirds of a run at -20 C factoring the matrix
-.option klu
+* too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through. On the present
+* core and buffers that stall came back at tt and -20 C, and chgtol=0.01 aF clears it.
+.option chgtol=1e-17
 .param tramp=10u
 .param thold={tramp + 150u}
 .param trelease={thold + 50u}

@@ -12,10 +12,6 @@
 * With the default chgtol of 10 fC the step control stalled in an npn13G2 2 to 4 us into a 10 us ramp (timestep
 * too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through.
 .option chgtol=1e-16
-* KLU in place of Sparse 1.3, whose pivot order comes from the first time point, with the supply at 0 V and every
-* device off. That order moves with the corner and the cells, and at slow_cold and -20 C it has cost five times the
-* run time of tt.
-.option klu
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})

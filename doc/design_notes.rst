@@ -239,17 +239,25 @@ Benches
   accepted, 174 against 177 rejected, 3490 against 3561 iterations) and no "timestep too small" or source stepping.
   Factorization took 256 s of it against 45 s. Cause: Sparse 1.3 takes its pivot order from the first time point,
   with the supply at 0 V and every device off, and at slow_cold that order left 166k fill-ins against 36k at tt.
-  The order moves with small changes of the cells. Fix: ``.option klu`` in startup.sp, ptat_startup.sp and idd.sp.
-  KLU takes the same steps, and the settle time and vce_max agree within 3 ns and 1 uV. Every power-up run now
-  takes 17 to 58 s. KLU reports a singular matrix on the first Newton step from the all-off state, and gmin
-  stepping takes over, as it did with Sparse.
+  The order moves with small changes of the cells. ``.option klu`` in startup.sp, ptat_startup.sp and idd.sp took
+  the same steps, with the settle time and vce_max within 3 ns and 1 uV, and every power-up run in 17 to 58 s on
+  the earlier core. On the present core and buffers it failed instead: in the whole sign-off run 2 of 12 start-up
+  runs (fast_hot, -20 C, 10 us ramp) lost the operating point at the final supply, and 2 of 12 ptat_startup runs
+  (tt, -20 C, 10 us) stopped with "timestep too small" in an npn13G2 2.5 us into the ramp. The power-up decks are
+  back on Sparse 1.3, and their run time at slow_cold and -20 C stays. With Sparse the ptat_startup stall at tt and
+  -20 C remained; chgtol=1e-17 (from 1e-16) in ptat_startup.sp cleared it (43.74 us, as a 0.25 us step limit gave
+  43.60 us, and as the old buffer gave 43.74 us).
 - **KLU broke operating points at full supply.** In the sampling bench, whose run starts from an operating point
   with the supply up, KLU ended in a singular matrix in the trim string at slow_cold, gmin and source stepping
   failed, and the transient operating point stopped with "timestep too small"; the trim bench failed the same way
-  at tt. Fix: KLU only in the power-up decks, whose first point has the supply at 0 V; sampling and the DC benches
-  keep Sparse.
+  at tt. Fix: sampling and the DC benches keep Sparse.
 - **A power-up could end away from its DC state and still pass.** The start-up bench printed settle_us whenever the
   final reading lay within 7 C of the die temperature. Fix: an operating point at the final supply follows the
   transient. It counts only with the PTAT resistor voltage within 10% of (kT/q) ln 8, and settle_us is printed
   only when the final reading lies within 0.1 C of it. The difference is printed as final_dc_error_c (at most
   1.0e-5 C over the 12 runs), and a run cut short 40 us after the ramp gave 1.18 C and no figure.
+
+- **The model's unit run drove Q1's new units at four times their current.** The unit drives were scaled by the
+  emitter count (512 for 64 Nx=8 and for 256 Nx=2 alike), so each Nx=2 unit of Q1 ran at 15 to 60 nA against its
+  7.8 nA in the circuit, and the fitted law read Q1 off its range: model_agreement reached 1.00 C at fast_hot in the
+  whole sign-off run. Fix: the drives scale with the instance count (3.75 to 15 nA for Q1's units).
