@@ -246,7 +246,8 @@ Benches
   (tt, -20 C, 10 us) stopped with "timestep too small" in an npn13G2 2.5 us into the ramp. The power-up decks are
   back on Sparse 1.3, and their run time at slow_cold and -20 C stays. With Sparse the ptat_startup stall at tt and
   -20 C remained; chgtol=1e-17 (from 1e-16) in ptat_startup.sp cleared it (43.74 us, as a 0.25 us step limit gave
-  43.60 us, and as the old buffer gave 43.74 us).
+  43.60 us, and as the old buffer gave 43.74 us). The start-up deck still stalls at fast_hot, -20 C and the 1 ms
+  ramp (187 us into the run, npn13G2 x501 of the extracted core) with chgtol at 1e-16 or 1e-17; no fix yet.
 - **KLU broke operating points at full supply.** In the sampling bench, whose run starts from an operating point
   with the supply up, KLU ended in a singular matrix in the trim string at slow_cold, gmin and source stepping
   failed, and the transient operating point stopped with "timestep too small"; the trim bench failed the same way

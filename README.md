@@ -64,77 +64,67 @@ sweeps; the largest difference of their readings is the model_agreement row.
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`bash .ci/run` on a fresh clone with an empty HOME, which runs
-`signoff run signoff/tsense.toml` and `signoff run signoff/core.toml`). The core is the extracted netlist of the
-drawn core (`parasitics = "c"`); every other block is its schematic with junction areas and estimated wire loads.
-The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT, 3.0 V, -20 C) and fast_hot (ff, bcs,
-3.6 V, 85 C); sampled rows use 10 or 30 fixed-seed mismatch samples. "Before trim" is the nominal code (all pins
-low), "after trim" the code of the one-point trim at 27 C. The sign-off tool prints "met on the schematic" for
-these rows, because every block but the core is a schematic.
+The figures below come from the last whole sign-off run on the present design (`bash .ci/run` on a fresh clone of
+commit ec44fea with an empty HOME, run while designing). The core is the extracted netlist of the drawn core
+(`parasitics = "c"`); every other block is its schematic with junction areas and estimated wire loads. The corners
+are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C);
+sampled rows use 10 or 30 fixed-seed mismatch samples. "Before trim" is the nominal code (all pins low), "after
+trim" the code of the one-point trim at 27 C. The sign-off tool prints "met on the schematic" for these rows,
+because every block but the core is a schematic.
+
+That run missed three rows, and it was stopped during its planted faults. startup_settle and vce_max lost 2 of 12
+runs and ptat_startup 2 of 12 to the KLU solver of the power-up decks, and model_agreement read 1.00 C at fast_hot,
+because the model's unit run drove Q1's new units at four times their current (doc/design_notes.rst). Both causes
+are fixed in the commits after it: the power-up decks are back on Sparse 1.3 and the unit drives scale with the
+instance count. Those rows were rerun by hand at their failing cases only (below); the whole CI run of the final
+commit was not made in this work.
 
 | Row | Limit | Worst | Where | Trim |
 |---|---|---|---|---|
-| trimmed_error | at most 2.0 C | 0.71 C | slow_cold sample 9 | after |
-| trimmed_error_tt | at most 2.0 C | 0.007 C | tt | after |
-| trimmed_error_corners | at most 2.0 C | 0.32 C | slow_cold | after |
-| untrimmed_error | -7 to 7 C | -3.70 C | slow_cold sample 9 | before |
-| untrimmed_error_stretch (stretch) | at most 3 C | 4.04 C, missed | slow_cold sample 9 | before |
+| trimmed_error | at most 2.0 C | 0.66 C | fast_hot sample 7 | after |
+| trimmed_error_tt | at most 2.0 C | 0.009 C | tt | after |
+| trimmed_error_corners | at most 2.0 C | 0.33 C | slow_cold | after |
+| untrimmed_error | -7 to 7 C | 2.47 C | fast_hot sample 8 | before |
+| untrimmed_error_stretch (stretch) | at most 3 C | 2.63 C | fast_hot sample 8 | before |
 | trim_span | at least 10 C | 10.48 C | slow_cold | |
-| trim_step | at most 0.2 C | 0.189 C | fast_hot | |
-| supply_shift | at most 0.5 C | 0.006 C | fast_hot | before |
+| trim_step | at most 0.2 C | 0.190 C | fast_hot | |
+| supply_shift | at most 0.5 C | 0.008 C | fast_hot | before |
 | supply_current | at most 45 uA | 32.3 uA | tt | |
-| startup_settle | at most 100 us | 53.4 us | slow_cold, 85 C, 10 us ramp | before |
-| vce_max | at most 1.5 V | 0.72 V | fast_hot, -20 C, 10 us ramp | |
-| ptat_startup | at most 100 us | 47.5 us | slow_cold, -20 C, 10 us ramp | |
-| sampling_settle | at most 2 us | 1.38 us | slow_cold | before |
+| startup_settle | at most 100 us | not measured (2 of 12 runs lost) | | before |
+| vce_max | at most 1.5 V | not measured (2 of 12 runs lost) | | |
+| ptat_startup | at most 100 us | not measured (2 of 12 runs lost) | | |
+| sampling_settle | at most 2 us | 1.36 us | slow_cold | before |
 | core_loop_pm | at least 45 deg | 58.7 deg | fast_hot | |
-| buffer_pm | at least 60 deg | 69.2 deg | fast_hot | |
-| ota_offset | sigma at most 0.3 mV | 0.232 mV | tt, 30 samples | |
+| buffer_pm | at least 60 deg | 69.3 deg | fast_hot | |
+| ota_offset | sigma at most 0.3 mV | 0.254 mV | tt, 30 samples | |
 | vb_spread_ratio (stretch) | at least 1.8 | 1.96 | tt, HBT typ, bcs and wcs | |
-| model_agreement | at most 0.3 C | 0.080 C | fast_hot | both |
+| model_agreement | at most 0.3 C | 1.00 C, missed | fast_hot | both |
 
-ptat_startup is the later of the supply ramp and the release of the PTAT generator from its held zero-current state
-(the hold-and-release case of `benches/ptat_startup.sp`). The planted start-up fault (the kick wired to va,
-`tests/faults/startup_kick.patch`) was caught in the same run: 12 of 12 ptat_startup runs gave no settle time.
-The planted Rf fault (one rppd unit of Rf left out, `tests/faults/rf_unit.patch`) was caught by model_agreement
-at 1.41 to 1.44 C, while the trim alone would have hidden it. `signoff run signoff/tsense.toml` ended SIGNOFF PASS
-(16 of 16 rows met, both faults caught); the missed stretch row is printed and stands in `signoff/pending`.
+Reruns by hand after the fixes (`signoff sim signoff/tsense.toml`, same netlists): model_agreement 0.068 C at tt
+and 0.078 C at fast_hot; ptat_startup met in all 12 runs, 37.3 to 47.5 us (worst slow_cold, -20 C, 10 us ramp);
+startup_settle and vce_max met in 11 of 12 runs (worst 48.2 us and 0.72 V at fast_hot, -20 C, 10 us), while the
+twelfth (fast_hot, -20 C, 1 ms ramp) stops with "timestep too small" in an npn13G2 with chgtol at 1e-16 or 1e-17;
+those two rows stand in signoff/pending. slow_cold was not rerun for model_agreement.
 
-`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS: DRC clean, LVS matched, the extracted netlist
-simulated for ptat_ratio (the PTAT resistor voltage over (kT/q) ln 8, 1.005 to 1.045) at 1.0155 (slow_cold) to
-1.0336, and the planted centroid fault caught ('violation centroid: Q2'). Our layout check in the same run: LU.b
-worst 11.8 um against 20 um, no wide-metal spacing below its rule, every matched group's centroid offset 0.000 um,
-and on the extracted netlist 64 x nx=8 on ve, 64 x nx=1 on va, 4 x nx=1 on vb and 48 x nx=8 on qd, as in the
-schematic.
+In the same run `signoff run signoff/core.toml` ended SIGNOFF PASS in 44 s (DRC clean, LVS matched, the centroid
+fault caught), and `signoff run signoff/crossed.toml` ended SIGNOFF PASS in 8.7 minutes:
 
-Records made outside CI on the same extracted core: the six crossings (`doc/crossings.rst`, 42 figures, all met) and
-the 100-seed trim run (`doc/trim_seeds.rst`: trimmed error worst 0.82 C, untrimmed error worst 5.31 C at 27 C over
-200 runs). The model over 1000 mismatch samples a corner (`doc/model_samples.rst`, model) gives a trimmed error
-worst of 0.91 C and an untrimmed sigma of 1.73 to 1.81 C at 27 C, and the error budget (`doc/error_budget.rst`,
-model) splits these into their shares.
-
-Qd draws 0.458, 0.396 and 0.538 of Ipt at the HBT typ, bcs and wcs corners (vb_spread bench of the same run, on the
-extracted core), and VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place. Part of this reduction is dilution: Icd
-is mostly the model card's IBENP, which no HBT corner moves.
-
-Wall time of each bench run in the same sign-off run, from the bench's command line to its log, while eight
-single-threaded runs shared eight cores. The whole CI run took 1555 s (25.9 minutes): `signoff/tsense.toml`'s spec
-check 1227 s and its two faults 264 s.
-
-| Bench | Runs | Median (s) | Longest (s) |
+| Row of signoff/crossed.toml | Limit | ss_hbt_bcs_cold | ff_hbt_wcs_hot |
 |---|---|---|---|
-| trim | 33 | 104 | 126 |
-| trim_range | 3 | 110 | 116 |
-| supply | 3 | 9 | 34 |
-| idd | 1 | 37 | 37 |
-| startup | 12 | 73 | 714 (slow_cold, -20 C, 1 ms ramp) |
-| ptat_startup | 12 | 81 | 245 |
-| sampling | 3 | 66 | 220 |
-| loop_core | 3 | 31 | 38 |
-| loop_buffer | 3 | 36 | 67 |
-| ota_offset | 30 | 7 | 10 |
-| vb_spread | 1 | 72 | 72 |
-| model | 3 | 247 | 255 |
+| trimmed_error (after trim) | at most 2.0 C | 0.43 C | 0.37 C |
+| untrimmed_error at 27 C (before trim) | -7 to 7 C | +1.52 C | -1.68 C |
+| trim_span | at least 10 C | 10.48 C | 10.87 C |
+| trim_step | at most 0.2 C | 0.182 C | 0.189 C |
+
+The margin before trim at the crossed corners (the untrimmed reading at nominal matching plus four sigma, design
+target within 7 C) is not yet recorded for the present sizes: `make model-samples` and `make trim-seeds` were not
+run on them (signoff/pending). The records in doc/ (model samples, error budget, trim seeds, crossings, Qd
+sensitivity, noise, buffer loads) and the datasheet still hold the runs on the earlier core, before Q1 was split,
+the rhigh unit enlarged and the buffers resized.
+
+Our layout check in the same run: LU.b worst 11.8 um against 20 um, every matched group's centroid offset
+0.000 um, and on the extracted netlist 256 x nx=2 on ve, 64 x nx=1 on va, 4 x nx=1 on vb, 48 x nx=8 on qd and
+4 PMOS lines each on s1, s2 and s4, one instance line a device, as in the schematic.
 
 ## Sign-off
 
