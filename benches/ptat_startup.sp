@@ -40,8 +40,9 @@ xclamp_pg xdut.pg gate_pmos vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=
 
 .tran 0.2u {tstop} 0 0.5u
 .control
-save v(xdut.vr) v(xdut.ve) ramp_end hold_start release_start die
+save v(xdut.vr) v(xdut.ve) ramp_end hold_start release_start die supply
 run
+set power_up = $curplot
 
 * END VALUES
 let ptat = v(xdut.vr) - v(xdut.ve)
@@ -53,12 +54,32 @@ meas tran ramp_final find ptat at=$&hold_time
 meas tran held find ptat at=$&release_time
 let release_final = ptat[length(ptat) - 1]
 
+* DC REFERENCE
+* An operating point at the final supply with both hold sources at their final levels, the clamps off. The pwl of
+* vhold_pmos starts at 0 V, which an operating point left alone would take, clamping pg to vdd with the core off.
+let supply_final = v(supply)[length(v(supply)) - 1]
+alter vsupply dc = $&supply_final
+alter vhold_pmos dc = $&supply_final
+alter vhold_nmos dc = 0
+op
+let dc_ptat_op = v(xdut.vr) - v(xdut.ve)
+set dc_point = $curplot
+setplot $power_up
+let dc_ptat = {$dc_point}.dc_ptat_op
+let dc_ptat_ratio = dc_ptat / ideal
+echo dc_ptat_ratio = $&dc_ptat_ratio
+let ramp_dc_error = ramp_final / dc_ptat - 1
+let release_dc_error = release_final / dc_ptat - 1
+echo ramp_dc_error = $&ramp_dc_error
+echo release_dc_error = $&release_dc_error
+
 * SETTLE
-* A figure needs the core running at the end of both cases and less than 1% of (kT/q) ln 8 across the PTAT
-* resistor just before the release. These checks also guarantee the crossings that the two measures look for.
-* The release is timed from the start of its edge.
-let ends = abs(ramp_final / ideal - 1) lt 0.1 and abs(release_final / ideal - 1) lt 0.1
-let running = ends and abs(held / ideal) lt 0.01
+* A figure needs the DC point running (within 10% of (kT/q) ln 8), both end values within 0.1% of it, and less
+* than 1% of (kT/q) ln 8 across the PTAT resistor just before the release. These checks also guarantee the
+* crossings that the two measures look for. The release is timed from the start of its edge.
+let dc_running = abs(dc_ptat_ratio - 1) lt 0.1
+let ends = abs(ramp_dc_error) lt 1e-3 and abs(release_dc_error) lt 1e-3
+let running = dc_running and ends and abs(held / ideal) lt 0.01
 if running
   let ramp_error = abs(ptat / ramp_final - 1)
   meas tran ramp_out when ramp_error=0.01 cross=last to=$&hold_time

@@ -12,6 +12,10 @@
 * With the default chgtol of 10 fC the step control stalled in an npn13G2 2 to 4 us into a 10 us ramp (timestep
 * too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through.
 .option chgtol=1e-16
+* At fast_hot and -20 C the 1 ms ramp stopped with "timestep too small" at 0.67 V of supply, every device still
+* off (npn13G2 currents near 1e-18 A). A 1 TOhm shunt on every node lets it through. It moves the running circuit's
+* reading by 0.005 C at that corner, in the transient and in the DC point alike.
+.option rshunt=1e12
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
@@ -39,9 +43,10 @@ end
 if vecmax(v(xdut.vbcore)) > vce
   let vce = vecmax(v(xdut.vbcore))
 end
-echo vce_max_v = $&vce
 
 * DC READING
+* settle_us and vce_max_v are printed only for a run that ended with the generator running and the reading at its
+* DC value, so a run that never started gives neither figure.
 * The final reading must match an operating point at the final supply. A failed operating point falls back to a
 * transient one, which can land in a false state, so the point counts only with the generator running.
 let supply_final = v(supply)[length(v(supply)) - 1]
@@ -51,11 +56,13 @@ let dc_ptat_ratio = (v(xdut.vr) - v(xdut.ve)) / (8.617333e-5 * (v(die) + 273.15)
 echo dc_ptat_ratio = $&dc_ptat_ratio
 let final = {$power_up}.final
 let settle = {$power_up}.settle
+let vce = {$power_up}.vce
 if abs(dc_ptat_ratio - 1) lt 0.1
   let final_dc_error = final - v(read)
   echo final_dc_error_c = $&final_dc_error
   if abs(final_dc_error) lt 0.1 and abs(final - v(die)) lt 7
     echo settle_us = $&settle
+    echo vce_max_v = $&vce
   end
 end
 .endc

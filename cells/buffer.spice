@@ -9,7 +9,9 @@ xload out pbias vdd vdd sg13_hv_pmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=2
 * INPUT PAIR
 * Wide and short, so the pair runs in weak inversion. Its gm divides the mirror's share of the offset, and for its
 * area it holds less gate charge to kick back into the high-impedance trim tap when the output steps. Each side is
-* six 15/2 instances (90/2, 180 um2, 0.47 mV offset sigma for the pair).
+* six 15/2 instances (90/2, 180 um2, 0.47 mV offset sigma for the pair from the kit's mismatch figure). Its slew
+* is the tail current over the Miller capacitor, about 0.70 V/us at slow_cold, which takes about 0.85 us of the
+* sampling settle there.
 xpair_inn1 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xpair_inn2 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xpair_inn3 mirror inn tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
@@ -26,7 +28,9 @@ xpair_inp6 first inp tail vdd sg13_hv_pmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u 
 
 * LOAD MIRROR
 * Long for offset, and narrow so that the mirror pole (about 2 MHz) does not slow the settling
-xmirror_diode mirror mirror vss vss sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.31 mV at the input
+* The kit's mismatch figure gives 1.11 mV a device, 0.50 mV at the input through the gm ratio of mirror to pair
+* (5.7/18), so pair and mirror predict 0.69 mV against 0.54 mV measured at tt.
+xmirror_diode mirror mirror vss vss sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmirror_out first mirror vss vss sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * OUTPUT STAGE
