@@ -4,20 +4,20 @@ import sys
 import numpy as np
 
 from tsense import reading, spice, testbench
-from tsense.trim import CODES, TRIM_CELSIUS, best_code, bracketed, estimate, gray_codes, window
+from tsense.trim import CODES, TRIM_CELSIUS, best_code, bracketed, gray_codes, predict, walk, window
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
 # From the hot end first, where the first operating point converges fastest (45 s for both sweeps against 69 s
 # from -20 C). A first point can fail at either end in a mismatch sample, so the other end is the fallback.
 TEMPERATURE_SWEEPS = ("dc temp 85 -20 -5", "dc temp -20 85 5")
-ANCHORS = (CODES[0], 0, CODES[-1])
 SEARCHES = 4
 
 
-def deck(title, vdd, control, gray=False, header=None):
+def deck(title, vdd, control, gray=False, header=None, path=None):
     """A trim deck on the transistors, or on what the header lines hold instead (the model)."""
-    lines = [f"* {title}", *(testbench.header_lines() if header is None else header), *testbench.circuit(vdd, gray, top=header is None), "",
+    lines = [f"* {title}", *(testbench.header_lines() if header is None else header),
+             *testbench.circuit(vdd, gray, top=header is None, path=path), "",
              ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -81,15 +81,25 @@ def run_codes(folder, vdd, coefficients, codes, name, fallback=True, header=None
     return {code: readings[code] for code in codes}
 
 
-def gray_readings(folder, name, coefficients):
-    """The reading at 27 C of every code from a Gray-order sweep table, each point checked."""
+def path_readings(folder, name, coefficients, path, first=0):
+    """The reading at 27 C of each code of a stepped sweep table whose steps from the first held the codes of the path
+    in turn, each point checked. A code met twice keeps its first reading."""
     columns = spice.table(folder / f"{name}.txt", ["v-sweep", *OUTPUTS])
     steps = columns["v-sweep"]
-    if steps.shape != (len(CODES),) or not np.allclose(steps, np.arange(len(CODES))):
-        raise spice.SpiceError(f"the {name} sweep holds steps {steps[:3]}..., not 0 to {len(CODES) - 1}")
+    last = first + len(path) - 1
+    if steps.shape != (len(path),) or not np.allclose(steps, np.arange(first, last + 1)):
+        raise spice.SpiceError(f"the {name} sweep holds steps {steps[:3]}..., not {first} to {last}")
     check_running(np.full(len(steps), TRIM_CELSIUS), columns["v(xdut.vr)"], columns["v(xdut.ve)"], f"{name} sweep")
-    values = reading.temperature(columns["v(vb)"], columns["v(vptat)"], coefficients)
-    return dict(zip(gray_codes(), (float(value) for value in values)))
+    values = np.atleast_1d(reading.temperature(columns["v(vb)"], columns["v(vptat)"], coefficients))
+    readings = {}
+    for code, value in zip(path, values):
+        readings.setdefault(code, float(value))
+    return readings
+
+
+def gray_readings(folder, name, coefficients):
+    """The reading at 27 C of every code from a Gray-order sweep table, each point checked."""
+    return path_readings(folder, name, coefficients, gray_codes())
 
 
 def sweep_codes(folder, vdd, coefficients, name, header=None):
@@ -100,38 +110,89 @@ def sweep_codes(folder, vdd, coefficients, name, header=None):
     return gray_readings(folder, name, coefficients)
 
 
-def search(folder, vdd, coefficients, header=None):
-    """The one-point trim: the code 0 and end readings give an estimate, and a window around it is tried until the
-    tried codes hold the one closest to 27 C."""
-    readings = run_codes(folder, vdd, coefficients, list(ANCHORS), "anchors", header=header)
-    center = estimate(readings)
+def walk_codes(folder, vdd, coefficients, codes, name, header=None):
+    """The readings of the codes from DC sweeps along a walk through them; where any fails, from a Gray-order sweep.
+
+    Each run of the walk is one DC sweep, whose first point starts from scratch (about 1200 Newton iterations with
+    gmin stepping, 11 s at tt). Each later point starts from the one before, one pin and at most SWING codes away,
+    and takes some 25 iterations. Longer steps are left out, since they can fall back to gmin stepping or stall in
+    ngspice's transient operating point."""
+    runs = walk(codes)
+    path = [code for run in runs for code in run]
+    control, first = [f"option temp={TRIM_CELSIUS}"], 0
+    for index, run in enumerate(runs):
+        control += [f"dc vstep {first} {first + len(run) - 1} 1", f"wrdata {name}_{index}.txt " + " ".join(OUTPUTS)]
+        first += len(run)
+    title = f"reading at 27 C along {len(runs)} walks through {len(path)} codes"
+    try:
+        spice.run(deck(title, vdd, control, header=header, path=path), folder, name)
+        readings, first = {}, 0
+        for index, run in enumerate(runs):
+            readings = path_readings(folder, f"{name}_{index}", coefficients, run, first) | readings
+            first += len(run)
+    except spice.SpiceError as error:
+        note(f"{error}; the codes again from a Gray-order sweep")
+        readings = sweep_codes(folder, vdd, coefficients, f"{name}_gray", header)
+    return {code: readings[code] for code in codes}
+
+
+def search(folder, vdd, coefficients, header=None, guess=None):
+    """The one-point trim. The code that should read 27 C is predicted from code 0 and the typical step, and the
+    window of codes around it is read along one walk and moved until it brackets 27 C.
+
+    The guess is the reading of code 0 at 27 C interpolated from the nominal sweep, and the first walk then starts at
+    code 0, so that reading still comes from scratch. Without a guess, code 0 is read from a fresh operating point
+    first."""
+    readings = {}
+    if guess is None:
+        readings = run_codes(folder, vdd, coefficients, [0], "nominal_code", header=header)
+        guess = readings[0]
+    center = predict({0: guess})
     for attempt in range(SEARCHES):
-        codes = [code for code in window(center) if code not in readings]
+        codes = [code for code in (0, *window(center)) if code not in readings]
         if codes:
-            readings |= run_codes(folder, vdd, coefficients, codes, f"window{attempt}", header=header)
+            readings |= walk_codes(folder, vdd, coefficients, codes, f"window{attempt}", header)
         near = {code: readings[code] for code in window(center)}
         if bracketed(near):
             return readings, best_code(near)
-        center = best_code(readings)
+        center = predict(readings)
     raise spice.SpiceError(f"no window of codes brackets {TRIM_CELSIUS:g} C after {SEARCHES} tries")
 
 
-def sweep_errors(folder, name, coefficients, at_27):
-    """The largest |reading - temperature| of a temperature sweep, with the 27 C point added."""
+def sweep_readings(folder, name, coefficients):
+    """The temperatures and readings of a temperature sweep table, checked for both ends and the running state."""
     columns = spice.table(folder / f"{name}.txt", ["temp-sweep", *OUTPUTS])
     celsius = columns["temp-sweep"]
     for end in (-20.0, 85.0):
         if not np.any(np.isclose(celsius, end, atol=1e-6)):
             raise spice.SpiceError(f"the {name} sweep does not reach {end:g} C")
     check_running(celsius, columns["v(xdut.vr)"], columns["v(xdut.ve)"], f"{name} sweep")
-    readings = reading.temperature(columns["v(vb)"], columns["v(vptat)"], coefficients)
+    return celsius, reading.temperature(columns["v(vb)"], columns["v(vptat)"], coefficients)
+
+
+def sweep_errors(folder, name, coefficients, at_27):
+    """The largest |reading - temperature| of a temperature sweep, with the 27 C point added."""
+    celsius, readings = sweep_readings(folder, name, coefficients)
     return reading.worst_error(np.append(readings, at_27), np.append(celsius, TRIM_CELSIUS))[0]
 
 
-def figures(folder, coefficients, readings, code):
+def temperature_sweep(folder, vdd, coefficients, code, name):
+    """The temperatures and readings of a sweep at one code, run again from the other end where it fails."""
+    for attempt, sweep in enumerate(TEMPERATURE_SWEEPS):
+        control = [*testbench.set_code(code), sweep, f"wrdata {name}.txt " + " ".join(OUTPUTS)]
+        try:
+            spice.run(deck(f"temperature sweep at code {code}", vdd, control), folder, f"{name}{attempt}")
+            return sweep_readings(folder, name, coefficients)
+        except spice.SpiceError as error:
+            if attempt == len(TEMPERATURE_SWEEPS) - 1:
+                raise
+            note(f"{error}; the {name} sweep again from the other end")
+
+
+def figures(folder, coefficients, readings, code, trimmed="trimmed"):
     return {
         "trim_code": code,
-        "trimmed_error_c": sweep_errors(folder, "trimmed", coefficients, readings[code]),
+        "trimmed_error_c": sweep_errors(folder, trimmed, coefficients, readings[code]),
         "untrimmed_error_c": readings[0] - TRIM_CELSIUS,
         "untrimmed_error_max_c": sweep_errors(folder, "nominal", coefficients, readings[0]),
     }
@@ -141,19 +202,20 @@ def main():
     vdd = testbench.supply()
     coefficients = reading.load_coefficients()
     folder = spice.environment_folder()
-    readings, code = search(folder, vdd, coefficients)
-    for attempt, sweep in enumerate(TEMPERATURE_SWEEPS):
-        control = [*testbench.set_code(code), sweep, "wrdata trimmed.txt " + " ".join(OUTPUTS),
-                   *testbench.set_code(0), sweep, "wrdata nominal.txt " + " ".join(OUTPUTS)]
-        try:
-            spice.run(deck("temperature sweeps at the trimmed and the nominal code", vdd, control), folder,
-                      f"sweeps{attempt}")
-            result = figures(folder, coefficients, readings, code)
-            break
-        except spice.SpiceError as error:
-            if attempt == len(TEMPERATURE_SWEEPS) - 1:
-                raise
-            note(f"{error}; the sweeps again from the other end")
+
+    # NOMINAL SWEEP AND SEARCH
+    celsius, nominal = temperature_sweep(folder, vdd, coefficients, 0, "nominal")
+    order = np.argsort(celsius)
+    guess = float(np.interp(TRIM_CELSIUS, celsius[order], nominal[order]))
+    readings, code = search(folder, vdd, coefficients, guess=guess)
+
+    # TRIMMED SWEEP
+    # At code 0 it would repeat the nominal sweep point for point
+    trimmed = "nominal"
+    if code != 0:
+        temperature_sweep(folder, vdd, coefficients, code, "trimmed")
+        trimmed = "trimmed"
+    result = figures(folder, coefficients, readings, code, trimmed)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

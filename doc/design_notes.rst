@@ -220,6 +220,41 @@ Benches
 - **The trim bench spent most of its time on two gmin-stepped starts at -20 C.** Both temperature sweeps began
   at -20 C from scratch (69 s for the two). Fix: they run from 85 C down, where the first point converges
   faster (45 s), through the same points.
+- **The trim bench spent most of its time on fresh operating points and on model setup.** A fresh operating
+  point of the whole circuit takes 1150 to 1480 Newton iterations with dynamic gmin stepping (11 to 15 s at tt),
+  and a run made ten of them: three anchors (codes -64, 0 and 63), a window of four or five codes, and the first
+  point of each temperature sweep. The later points of a temperature sweep take about 4 iterations each, but 1.5
+  to 1.8 s, since each new temperature sets up the models of all 648 MOS and 477 HBT instances again. Fix:
+
+  - The nominal sweep runs first. The reading of code 0 at 27 C interpolated from it, with a typical trim step of
+    0.17 C a code, predicts the trim code, and the anchors are gone.
+  - The window of five codes around the prediction is read in one session along a walk (tsense.trim.walk). The
+    codes come in Gray order, each step changes one pin, and each point starts from the one before. A step that
+    would move the tap by more than 8 codes starts a new DC sweep from scratch instead: at tt the step from code
+    30 to -34 fell back to gmin stepping, and from code 1 the same walk was still in ngspice's transient operating
+    point after 8 minutes. A window that does not bracket 27 C moves along the slope fitted to the codes read, so
+    the bracket check still gives the code that a full search picks.
+  - At code 0 the trimmed sweep would repeat the nominal one and is not run.
+  - The two sweeps run in sessions of their own, each run again from -20 C if it fails.
+
+  A larger itl2 (200) did not save the long walk step (50 s against 26 s for the walk), so no solver option
+  changed. The model setup at each temperature stays. Times of ``signoff sim signoff/tsense.toml trim --corner
+  tt --samples 0`` on a shared machine, before (commit 63e613b) and after, with trim code 0:
+
+  ==========================  ============  ============
+  Phase                       Before (s)    After (s)
+  ==========================  ============  ============
+  Extraction and set-up       14.4          13.4
+  Anchors                     42.7          none
+  Window                      55.4          30.5
+  Trimmed sweep               39.5          none
+  Nominal sweep               43.1          44.5
+  Whole run                   195.5         88.6
+  Whole run, CPU              193.9         88.0
+  ==========================  ============  ============
+
+  The printed figures agree with the old bench at tt, slow_cold and fast_hot within 0.0002 C, with the same trim
+  codes. untrimmed_error_c moved by that much because the old bench echoed six digits of each voltage.
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.

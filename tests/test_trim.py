@@ -65,14 +65,49 @@ def test_span_refuses_a_fold():
         trim.span_and_step(readings)
 
 
-def test_estimate_interpolates_either_slope():
-    assert trim.estimate({-64: 18.5, 0: 28.1, 63: 37.55}) == -7
-    assert trim.estimate({-64: 37.7, 0: 28.1, 63: 18.65}) == 7
+def test_predict_from_code_0_and_the_typical_step():
+    assert trim.predict({0: 27.0 - 5 * trim.TRIM_STEP}) == 5
+    assert trim.predict({0: 27.0 + 7 * trim.TRIM_STEP}) == -7
+    assert trim.predict({0: 15.0}) == 63
 
 
-def test_estimate_outside_the_range_takes_the_nearest_end():
-    assert trim.estimate({-64: 30.0, 0: 35.0, 63: 40.0}) == -64
-    assert trim.estimate({-64: 10.0, 0: 15.0, 63: 20.0}) == 63
+def test_predict_follows_the_fitted_slope_either_way():
+    assert trim.predict({0: 26.0, 1: 26.2, 2: 26.4}) == 5
+    assert trim.predict({2: 26.4, 0: 26.0, 1: 26.2}) == 5
+    assert trim.predict({0: 28.0, 1: 27.8, 2: 27.6}) == 5
+    assert trim.predict({-3: 27.9, -2: 27.6}) == 0
+
+
+@pytest.mark.parametrize("readings", [{}, {0: math.nan}, {0: 26.0, 1: 26.0}, {0: 26.0, 70: 27.0}])
+def test_predict_bad_input(readings):
+    with pytest.raises(ReadingError):
+        trim.predict(readings)
+
+
+def test_walk_changes_one_pin_a_step():
+    runs = trim.walk([0, -9, -8, -7, -6, -5])
+    assert runs[0][0] == 0 and {code for run in runs for code in run} >= {-9, -8, -7, -6, -5}
+    for run in runs:
+        for before, after in zip(run, run[1:]):
+            assert sum(a != b for a, b in zip(trim.pins(before), trim.pins(after))) == 1
+            assert abs(after - before) <= trim.SWING
+
+
+def test_walk_follows_gray_order_whatever_the_order_given():
+    assert trim.walk([0, 1, 2, 3, 4]) == [[0, 1, 3, 2, 6, 4]]
+    assert trim.walk([4, 3, 2, 1, 0]) == [[0, 1, 3, 2, 6, 4]]
+    assert trim.walk([5]) == [[5]]
+
+
+def test_walk_starts_again_past_a_long_step():
+    assert trim.walk([0, -2, -1, 1, 2]) == [[0, 1, 3, 2], [-2, -1]]
+    assert trim.walk([2, 1, -1, 0, -2]) == [[0, 1, 3, 2], [-2, -1]]
+
+
+@pytest.mark.parametrize("codes", [[], [0, 64], [-65]])
+def test_walk_bad_codes(codes):
+    with pytest.raises(ReadingError):
+        trim.walk(codes)
 
 
 def test_window_is_clipped():

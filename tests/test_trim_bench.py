@@ -1,11 +1,13 @@
+import math
 import shutil
 
 import pytest
 
 from benches import trim
 from tsense import spice, testbench
+from tsense.reading import ReadingError
 from tsense.spice import SpiceError
-from tsense.trim import CODES, gray_codes
+from tsense.trim import CODES, gray_codes, pins
 
 LINEAR = (200.0, -73.0, 0.0)
 CASE = spice.ROOT / "tests" / "cases" / "trim_run"
@@ -174,3 +176,149 @@ def test_missing_hbt_group_fails(tmp_path):
 def test_hbt_groups_of_a_missing_file_fail(tmp_path):
     with pytest.raises(SpiceError):
         testbench.hbt_groups(tmp_path / "core.spice")
+
+
+# WALK AND SEARCH
+def path_table(path, codes, vptat=None):
+    """A stepped sweep table with readings 200 mu - 73 and vb + vptat = 1 V, so code c reads 27 + c / 10 C."""
+    lines = ["v-sweep v(vb) v(vptat) v(xdut.vr) v(xdut.ve)"]
+    ptat = trim.ptat_volts(27.0)
+    for step, code in enumerate(codes):
+        volts = (100 + code / 10) / 200 if vptat is None else vptat
+        lines.append(f"{step} {1 - volts:.9f} {volts:.9f} {0.6 + ptat:.9f} 0.6")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_path_readings_follow_the_path(tmp_path):
+    path_table(tmp_path / "walk.txt", [0, 1, 3, 2])
+    readings = trim.path_readings(tmp_path, "walk", LINEAR, [0, 1, 3, 2])
+    assert readings == pytest.approx({0: 27.0, 1: 27.1, 3: 27.3, 2: 27.2}, abs=1e-6)
+
+
+def test_path_readings_keep_the_first_reading_of_a_code(tmp_path):
+    path_table(tmp_path / "walk.txt", [0, 1, 3, 5])
+    readings = trim.path_readings(tmp_path, "walk", LINEAR, [0, 1, 3, 1])
+    assert readings[1] == pytest.approx(27.1, abs=1e-6)
+
+
+def test_path_readings_from_a_later_step(tmp_path):
+    path = tmp_path / "walk_1.txt"
+    path_table(path, [-2, -1])
+    path.write_text(path.read_text().replace("\n0 ", "\n4 ").replace("\n1 ", "\n5 "))
+    assert trim.path_readings(tmp_path, "walk_1", LINEAR, [-2, -1], 4) == pytest.approx({-2: 26.8, -1: 26.9}, abs=1e-6)
+    with pytest.raises(SpiceError):
+        trim.path_readings(tmp_path, "walk_1", LINEAR, [-2, -1], 3)
+
+
+def test_walk_codes_join_the_runs(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        assert "dc vstep 0 3 1" in deck and "dc vstep 4 5 1" in deck
+        path_table(folder / f"{name}_0.txt", [0, 1, 3, 2])
+        path = folder / f"{name}_1.txt"
+        path_table(path, [-2, -1])
+        path.write_text(path.read_text().replace("\n0 ", "\n4 ").replace("\n1 ", "\n5 "))
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(testbench, "header_lines", lambda: [])
+    monkeypatch.setattr(testbench, "top_cell", lambda: "")
+    readings = trim.walk_codes(tmp_path, 3.3, LINEAR, [0, -2, -1, 1, 2], "window0")
+    assert readings == pytest.approx({0: 27.0, -2: 26.8, -1: 26.9, 1: 27.1, 2: 27.2}, abs=1e-6)
+
+
+def test_path_table_of_another_length_fails(tmp_path):
+    path_table(tmp_path / "walk.txt", [0, 1, 3])
+    with pytest.raises(SpiceError):
+        trim.path_readings(tmp_path, "walk", LINEAR, [0, 1, 3, 2])
+
+
+def fake_walks(monkeypatch, reading_of):
+    walks = []
+
+    def walk_codes(folder, vdd, coefficients, codes, name, header=None):
+        walks.append(list(codes))
+        return {code: reading_of(code) for code in codes}
+
+    monkeypatch.setattr(trim, "walk_codes", walk_codes)
+    return walks
+
+
+def test_search_reads_one_window(monkeypatch, tmp_path):
+    walks = fake_walks(monkeypatch, lambda code: 27 + 0.17 * (code - 8.3))
+    readings, code = trim.search(tmp_path, 3.3, LINEAR, guess=27 - 0.17 * 8.3)
+    assert code == 8
+    assert walks == [[0, 6, 7, 8, 9, 10]]
+    assert readings[0] == pytest.approx(27 - 0.17 * 8.3)
+
+
+def test_search_moves_a_window_that_misses(monkeypatch, tmp_path):
+    walks = fake_walks(monkeypatch, lambda code: 27 + 0.25 * (code - 20.2))
+    _, code = trim.search(tmp_path, 3.3, LINEAR, guess=27 - 0.25 * 20.2)
+    assert code == 20
+    assert len(walks) == 2 and walks[1] == [18, 19, 20, 21, 22]
+
+
+def test_search_on_a_falling_reading(monkeypatch, tmp_path):
+    walks = fake_walks(monkeypatch, lambda code: 27 - 0.17 * (code + 4.4))
+    _, code = trim.search(tmp_path, 3.3, LINEAR, guess=27 + 0.17 * 4.4)
+    assert code == -4
+
+
+def test_search_on_a_garbled_reading_fails(monkeypatch, tmp_path):
+    fake_walks(monkeypatch, lambda code: math.nan if code == 1 else 27 + 0.17 * code)
+    with pytest.raises(ReadingError):
+        trim.search(tmp_path, 3.3, LINEAR, guess=27.0)
+
+
+def test_failed_walk_reads_the_gray_sweep(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        if "dc vstep 0 127 1" not in deck:
+            raise SpiceError(f"{name}: timestep too small")
+        gray_table(folder / f"{name}.txt")
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(testbench, "header_lines", lambda: [])
+    monkeypatch.setattr(testbench, "top_cell", lambda: "")
+    readings = trim.walk_codes(tmp_path, 3.3, LINEAR, [0, 6, 7], "window0")
+    assert readings == pytest.approx({0: 27.0, 6: 27.6, 7: 27.7}, abs=1e-6)
+
+
+# TEMPERATURE SWEEPS
+def test_code_0_takes_the_nominal_sweep_as_trimmed(run):
+    result = trim.figures(run, LINEAR, codes(run), 0, "nominal")
+    assert result["trimmed_error_c"] == pytest.approx(result["untrimmed_error_max_c"])
+
+
+def test_failed_sweep_runs_again_from_the_other_end(monkeypatch, run):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise SpiceError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(testbench, "header_lines", lambda: [])
+    monkeypatch.setattr(testbench, "top_cell", lambda: "")
+    celsius, readings = trim.temperature_sweep(run, 3.3, LINEAR, -7, "trimmed")
+    assert "dc temp 85 -20 -5" in decks[0] and "dc temp -20 85 5" in decks[1]
+    assert len(celsius) == len(readings) > 2
+
+
+def test_sweep_failing_at_both_ends_fails(monkeypatch, run):
+    def fake_run(deck, folder, name):
+        raise SpiceError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(testbench, "header_lines", lambda: [])
+    monkeypatch.setattr(testbench, "top_cell", lambda: "")
+    with pytest.raises(SpiceError):
+        trim.temperature_sweep(run, 3.3, LINEAR, -7, "trimmed")
+
+
+def test_path_pins_follow_the_codes():
+    path = [0, 1, 3, 2, 6, 14, 30, -34, -2]
+    drives = {line.split()[0][1:]: line.split(" = 3.3 * ", 1)[1]
+              for line in testbench.circuit(3.3, top=False, path=path) if line.startswith("btrim")}
+    for step, code in enumerate(path):
+        levels = [eval(drives[pin].replace("v(step)", str(step)), {"u": lambda x: float(x > 0)}) for pin in testbench.PINS]
+        assert levels == pins(code)

@@ -49,18 +49,30 @@ def bit(value, weight):
     return f"(floor(({value} + 0.5) / {weight}) - 2 * floor(({value} + 0.5) / {2 * weight}))"
 
 
-def circuit(vdd, gray=False, top=True):
+def steps(levels):
+    """Level of one pin at each whole step of v(step), as an expression that holds between steps."""
+    terms = [str(levels[0])]
+    for step in range(1, len(levels)):
+        if levels[step] != levels[step - 1]:
+            terms.append(f"{'+' if levels[step] > levels[step - 1] else '-'} u(v(step) - {step - 0.5:g})")
+    return f"({' '.join(terms)})"
+
+
+def circuit(vdd, gray=False, top=True, path=None):
     """The top with its supply, its code pins behind 10 kOhm and a sampling load on each output.
 
     The source vcode holds the code as a voltage and a pin driver per bit follows it. With gray set, the pins follow
     the source vstep instead, through the reflected Gray code, so one DC sweep of vstep from 0 to 127 steps through
-    every code with one pin changing at each step. Without top, the subcircuit tsense comes from elsewhere (the
-    model's wrapper)."""
+    every code with one pin changing at each step. With a path of codes, vstep steps through those codes in turn.
+    Without top, the subcircuit tsense comes from elsewhere (the model's wrapper)."""
+    stepped = gray or path is not None
     lines = [top_cell() if top else "", "", "* SUPPLY AND PINS", f"vsupply supply 0 dc {vdd}", "rsupply supply vdd 2",
-             "xdut vdd 0 " + " ".join(PINS) + " vb vptat tsense", "vstep step 0 dc 0" if gray else "vcode code 0 dc 0"]
-    for pin in PINS:
+             "xdut vdd 0 " + " ".join(PINS) + " vb vptat tsense", "vstep step 0 dc 0" if stepped else "vcode code 0 dc 0"]
+    for index, pin in enumerate(PINS):
         weight = 2 ** int(pin[-1])
-        if gray:
+        if path is not None:
+            level = steps([pins(code)[index] for code in path])
+        elif gray:
             level = f"abs({bit('v(step)', weight)} - {bit('v(step)', 2 * weight)})"
         else:
             level = bit("v(code) + 64", weight)

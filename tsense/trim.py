@@ -4,6 +4,8 @@ from .reading import ReadingError
 
 CODES = range(-64, 64)
 TRIM_CELSIUS = 27.0
+TRIM_STEP = 0.17  # C per code, typical; the reading rises with the code
+SWING = 8  # codes that one step of a walk may move the tap
 
 
 def pins(code):
@@ -54,20 +56,43 @@ def span_and_step(readings):
     return float(span), float(np.max(np.abs(np.diff(values))))
 
 
-def estimate(anchors, target=TRIM_CELSIUS):
-    """The code where the reading crosses the target, interpolated between the anchor codes (code 0 and both ends)."""
-    codes = sorted(anchors)
-    if len(codes) < 2:
-        raise ReadingError("an estimate needs readings at two codes at least")
-    values = [anchors[code] for code in codes]
-    if not all(np.isfinite(values)):
-        raise ReadingError("an anchor reading is not finite")
-    for low, high in zip(codes, codes[1:]):
-        lower, upper = sorted((anchors[low], anchors[high]))
-        if lower <= target <= upper and anchors[high] != anchors[low]:
-            return int(round(low + (target - anchors[low]) * (high - low) / (anchors[high] - anchors[low])))
-    nearest = min(codes, key=lambda code: abs(anchors[code] - target))
-    return nearest
+def predict(readings, target=TRIM_CELSIUS):
+    """The code expected to read closest to the target, reached from the closest code read so far. The slope is
+    fitted where two codes or more were read and is the typical step otherwise."""
+    nearest = best_code(readings, target)
+    slope = TRIM_STEP
+    if len(readings) > 1:
+        codes = sorted(readings)
+        slope = float(np.polyfit(codes, [readings[code] for code in codes], 1)[0])
+    if not np.isfinite(slope) or abs(slope) < TRIM_STEP / 10:
+        raise ReadingError(f"the readings change by {slope:.3g} C a code, too little to trim")
+    center = nearest + int(round((target - readings[nearest]) / slope))
+    return min(max(center, CODES[0]), CODES[-1])
+
+
+def walk(codes):
+    """Every code given, in reflected Gray order, as runs of codes in which each step changes one pin and moves the
+    tap by SWING codes at most. Each step takes the pin that leaves the code nearest the next one asked for. Where
+    the way to the next code holds a longer step, a new run starts at that code."""
+    if not codes:
+        raise ReadingError("no codes to walk through")
+    for code in codes:
+        pins(code)
+    rank = {code: step for step, code in enumerate(gray_codes())}
+    ordered = sorted(set(codes), key=rank.__getitem__)
+    runs = [ordered[:1]]
+    for code in ordered[1:]:
+        levels, wanted, way = pins(runs[-1][-1]), pins(code), []
+        while levels != wanted:
+            changes = [levels[:index] + [wanted[index]] + levels[index + 1:]
+                       for index in reversed(range(len(levels))) if levels[index] != wanted[index]]
+            levels = min(changes, key=lambda change: abs(code_of_pins(change) - code))
+            way.append(code_of_pins(levels))
+        if all(abs(after - before) <= SWING for before, after in zip([runs[-1][-1], *way], way)):
+            runs[-1] += way
+        else:
+            runs.append([code])
+    return runs
 
 
 def window(center, half_width=2):
