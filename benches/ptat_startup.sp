@@ -61,6 +61,10 @@ let supply_final = v(supply)[length(v(supply)) - 1]
 alter vsupply dc = $&supply_final
 alter vhold_pmos dc = $&supply_final
 alter vhold_nmos dc = 0
+* Without a 1 TOhm shunt on every node this point failed gmin and source stepping at fast_hot and -20 C, and its
+* transient operating point ran past 12 minutes. The shunt moves the PTAT voltage by 0.02% there, inside the 0.1%
+* that the end values must meet. In the transient above it brought back a stall at 0.67 V of the 1 ms ramp.
+option rshunt=1e12
 op
 let dc_ptat_op = v(xdut.vr) - v(xdut.ve)
 set dc_point = $curplot

@@ -293,28 +293,34 @@ Benches
   only when the final reading lies within 0.1 C of it. The difference is printed as final_dc_error_c (at most
   1.0e-5 C over the 12 runs), and a run cut short 40 us after the ramp gave 1.18 C and no figure.
 - **The start-up bench stopped at fast_hot, -20 C and the 1 ms ramp.** The run ended with "timestep too small"
-  186.676 us into the ramp, at 0.672 V of supply, and printed vce_max_v although the circuit never started. A rerun
-  with the vectors saved showed a smooth, quasi-static state up to that point. Every device was still off: vbcore at
-  0.110 V, the Q3 unit named by ngspice (x501) at 8.5e-19 A of collector current and 2.5e-14 K of self-heating,
-  and 0.1 mV across the PTAT resistor. A DC sweep of the supply from 3.6 V down at the same corner stayed on the
-  running branch to 0.72 V (PTAT voltage 1.6% of its running value there), where the sweep itself lost convergence
-  in a Q1 unit, so no fold lies above the stall. The runs that only moved the device named stopped at the same
-  instant: Q3 as two Nx=2 units, self-heating off on Q3 and Qd (then a Q2 unit was named), self-heating off on every
-  npn13G2 (a Q1 unit), gmin=1e-13, and 1 TOhm leaks on vbcore or on every internal node of both buffers. The runs
-  that changed the matrix itself went through: the earlier 6/6 buffer pair (25.39 us, 0.705 V), a 0.25 us step
-  limit, and ``.option rshunt=1e12``. Cause: a Newton failure of the solver in the all-off state, which the 90/2
-  buffer pair's capacitance on vbcore and on the buffer nodes brings to that step. It is not a state of the
-  circuit, so the circuit keeps its pair. Fix: ``rshunt=1e12`` in startup.sp, which costs no run time, against
-  twice the steps for the step limit. It moves the reading at the final supply by 0.005 C (vptat by 18 uV) at
-  fast_hot and -20 C, in the transient and its DC point alike. All 12 runs then give figures (settle 18.7 to
-  53.5 us, vce_max 0.543 to 0.724 V, final reading within 3e-5 C of the DC point), and that run gives 25.43 us
-  and 0.705 V. vce_max_v is now printed only with settle_us, under the same running check.
+  186.676 us into the ramp, at 0.672 V of supply, naming a Q3 unit (x501), and printed vce_max_v although the circuit
+  never started. A rerun with every vector saved showed the core still off (vbcore at 0.110 V, x501 at 8.5e-19 A,
+  0.1 mV across the PTAT resistor) and the trim decoder waking: its inverters had just begun to resolve (trim1_inv
+  rising through 0.58 V), so the pass devices of the mux tree began to conduct. Before that, the tap and the mux
+  nodes floated, lifted to about 0.53 V by the junctions of the PMOS pass halves and by the gate-to-well
+  capacitance of the vptat buffer's 90/2 pair. In the last accepted step mux2_16 fell from 0.49 to 0.26 V as it
+  discharged into the string, and no step after it converged. A DC sweep of the supply from 3.6 V down stayed on
+  the running branch to 0.72 V, where the sweep itself lost convergence, so no fold of the running state lies above
+  the stall. Runs that moved the device named but kept the event stopped at the same instant: Q3 as two Nx=2 units,
+  self-heating off on Q3 and Qd or on every npn13G2, gmin=1e-13, and 1 TOhm leaks on vbcore or on every internal
+  node of both buffers. Runs that changed the event went through: the earlier 6/6 buffer pair (25.39 us, 0.705 V),
+  a 0.25 us step limit, and ``.option rshunt=1e12``. Cause: an abrupt discharge of floating mux nodes when the
+  decoder wakes, on 0.5 us steps that the slow ramp had allowed. The circuit does this harmlessly, so it keeps its
+  pair. Fix: ``rshunt=1e12`` in startup.sp, which costs no run time, where the step limit doubles the steps of
+  every run. It moves the reading at the final supply by 0.005 C (vptat by 18 uV) at fast_hot and -20 C, in the
+  transient and its DC point alike. All 12 runs then give figures (settle 18.7 to 53.5 us, vce_max 0.543 to
+  0.724 V, final reading within 3e-5 C of the DC point), and that run gives 25.43 us and 0.705 V. The fix was found
+  by trial, so a change of the trim, the buffers or the deck can bring the stall back. In ptat_startup.sp the same
+  shunt brought it back (187.841 us), so that deck keeps its transient unshunted. vce_max_v is now printed only with
+  settle_us, under the same running check.
 - **ptat_startup judged settling against its own end values.** Both cases were checked only to end within 10% of
   (kT/q) ln 8, so a slowly creeping end state would read as settled. Fix: an operating point at the final supply
   with both hold sources at their final levels (vhold_pmos has no DC value of its own, and left alone the clamp
-  would hold pg at vdd with the core off). Both end values must lie within 0.1% of it, and they lie within 2e-7 of
-  it at every corner and ramp. The start-up kick fault still leaves the core off after the release, so its
-  release end value misses the point.
+  would hold pg at vdd with the core off). Both end values must lie within 0.1% of it. At fast_hot and -20 C that
+  point failed gmin and source stepping, and its transient operating point ran past 12 minutes. With
+  ``option rshunt=1e12`` set for the point alone it converges in about 11 s, and the shunt moves the PTAT voltage
+  there by 0.02%. The start-up kick fault still leaves the core off after the release (release end value -99.98%
+  from the point at tt and -20 C), so it gives no figure.
 
 - **The model's unit run drove Q1's new units at four times their current.** The unit drives were scaled by the
   emitter count (512 for 64 Nx=8 and for 256 Nx=2 alike), so each Nx=2 unit of Q1 ran at 15 to 60 nA against its
