@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORES ?= 4
 CONFIG := signoff/tsense.toml
 
-.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds model model-samples budget clean
+.PHONY: all cells test fit sweep signoff qd-sweep crossings trim-seeds model model-samples budget sizes clean
 
 all: cells test
 
@@ -53,6 +53,11 @@ model-samples: cells layout model
 # from the model with one source at a time. Writes the table of doc/error_budget.rst.
 budget: model
 	$(PYTHON) -m tsense.budget
+
+# Once, outside CI, after model-samples: the sizing options of the HBT pair, the mirror, Rpt and the OTA on the model
+# at the two crossings, 1000 samples each from the corner's seed. Writes the sizing tables of doc/error_budget.rst.
+sizes: model
+	$(PYTHON) -m tsense.sizing $(CORES)
 
 # The Verilog-A model, compiled from source
 model: build/model/tsense.osdi

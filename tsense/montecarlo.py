@@ -146,15 +146,16 @@ def spreads(tables):
 SOURCES = ("hbt", "mirror", "resistor", "ota", "buffer_vb", "buffer_vptat")
 
 
-def draw(card, spread, rng, sources=SOURCES, groups=GROUPS):
+def draw(card, spread, rng, sources=SOURCES, groups=GROUPS, mirror_units=MIRROR_UNITS, rpt_stacks=1):
     """One sample's card: every HBT instance, mirror unit and resistor unit drawn, and each block's offset. A source
-    left out of sources keeps its nominal value, though its draws are still taken so that the others do not move."""
+    left out of sources keeps its nominal value, though its draws are still taken so that the others do not move.
+    With rpt_stacks, Rpt is that many stacks in parallel and the card's rpt is already their parallel value."""
     values = dict(card)
     for name, count in groups.items():
         area = float(np.mean(rng.normal(1.0, HBT_AREA_SIGMA, count)))
         values[f"{name}_area"] = area if "hbt" in sources else 1.0
     mirror = {}
-    for name, count in MIRROR_UNITS.items():
+    for name, count in mirror_units.items():
         sigma = spread["p3_sigma" if name == "p3" else "p124_sigma"]
         unit = float(np.mean(rng.normal(1.0, sigma, count)))
         mirror[name] = unit if "mirror" in sources else 1.0
@@ -168,7 +169,7 @@ def draw(card, spread, rng, sources=SOURCES, groups=GROUPS):
         return high + float(np.sum(poly))
 
     nominal = spread["rhigh_ohms"] + STACK_RPPD * spread["rppd_ohms"]
-    rpt = stack()
+    rpt = rpt_stacks / sum(1 / stack() for _ in range(rpt_stacks))
     rf = sum(stack() for _ in range(RF_GROUPS))
     unit = float(np.mean(rng.normal(1.0, spread["unit_sigma"], STRING_UNITS)))
     if "resistor" in sources:

@@ -38,14 +38,16 @@ def values(path, rows):
     return found
 
 
-def write_table(note, table):
+def write_table(note, table, begin=BEGIN, end=END):
     """Put the table lines between the two markers of a note."""
     text = Path(note).read_text().split("\n")
     try:
-        start, end = text.index(BEGIN), text.index(END)
+        start, stop = text.index(begin), text.index(end)
     except ValueError:
-        raise SpiceError(f"{note} has no '{BEGIN}' and '{END}' lines") from None
-    Path(note).write_text("\n".join([*text[:start + 1], "", *table, "", *text[end:]]))
+        raise SpiceError(f"{note} has no '{begin}' and '{end}' lines") from None
+    if stop < start:
+        raise SpiceError(f"{note} has '{end}' before '{begin}'")
+    Path(note).write_text("\n".join([*text[:start + 1], "", *table, "", *text[stop:]]))
 
 
 def cpu_minutes():
