@@ -20,7 +20,8 @@ We split two kinds of share:
 
 Each share is given for the error before trim at 27 C (nominal code) and for the signed error after the one-point
 trim at both ends of the range, where the trimmed error is largest. The run is ``make budget``, after
-``make model-samples``; it took 3.2 minutes.
+``make model-samples``, on the present sizes (Q1 as 256 Nx=2 instances, Q2 as 64 Nx=1, the 4u x 6.3u rhigh unit,
+the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 minutes.
 
 .. TABLE FROM THE RUN
 
@@ -34,9 +35,9 @@ trim at both ends of the range, where the trimmed error is largest. The run is `
      - After trim, 85 C (C)
    * - curvature and typical residual
      - tt
-     - -0.035
-     - -0.006
-     - -0.061
+     - -0.034
+     - -0.005
+     - -0.059
    * - HBT spread
      - tt
      - +0.000
@@ -59,114 +60,114 @@ trim at both ends of the range, where the trimmed error is largest. The run is `
      - +0.000
    * - HBT area mismatch
      - tt
-     - sigma 1.284
-     - sigma 0.064
-     - sigma 0.087
+     - sigma 1.018
+     - sigma 0.062
+     - sigma 0.077
    * - mirror mismatch
      - tt
-     - sigma 0.314
-     - sigma 0.049
-     - sigma 0.052
+     - sigma 0.306
+     - sigma 0.050
+     - sigma 0.053
    * - resistor mismatch
      - tt
-     - sigma 0.627
-     - sigma 0.048
-     - sigma 0.053
+     - sigma 0.304
+     - sigma 0.049
+     - sigma 0.052
    * - OTA offset
      - tt
-     - sigma 0.627
-     - sigma 0.140
-     - sigma 0.129
+     - sigma 0.673
+     - sigma 0.146
+     - sigma 0.139
    * - vb buffer offset
      - tt
-     - sigma 0.392
-     - sigma 0.060
-     - sigma 0.079
+     - sigma 0.150
+     - sigma 0.049
+     - sigma 0.057
    * - vptat buffer offset
      - tt
-     - sigma 0.388
-     - sigma 0.086
-     - sigma 0.087
+     - sigma 0.151
+     - sigma 0.053
+     - sigma 0.059
    * - sum of systematic shares; root sum of squares of the random ones
      - tt
-     - -0.035; sigma 1.685
-     - -0.006; sigma 0.199
-     - -0.061; sigma 0.209
+     - -0.034; sigma 1.312
+     - -0.005; sigma 0.187
+     - -0.059; sigma 0.194
    * - whole model at the corner; sigma of all sources drawn together
      - tt
-     - -0.035; sigma 1.625
-     - -0.006; sigma 0.163
-     - -0.061; sigma 0.175
+     - -0.034; sigma 1.345
+     - -0.005; sigma 0.160
+     - -0.059; sigma 0.159
    * - curvature and typical residual
      - slow_cold
-     - -0.035
-     - -0.006
-     - -0.061
+     - -0.034
+     - -0.005
+     - -0.059
    * - HBT spread
      - slow_cold
      - -1.011
-     - +0.059
-     - -0.014
+     - +0.060
+     - -0.013
    * - resistor spread
      - slow_cold
-     - +0.645
-     - -0.258
-     - +0.321
+     - +0.644
+     - -0.261
+     - +0.323
    * - mirror and offsets, systematic
      - slow_cold
      - -0.001
      - -0.006
-     - +0.010
+     - +0.012
    * - interaction
      - slow_cold
      - +0.005
-     - -0.010
-     - -0.006
+     - -0.011
+     - -0.007
    * - HBT area mismatch
      - slow_cold
-     - sigma 1.335
-     - sigma 0.065
-     - sigma 0.088
+     - sigma 1.078
+     - sigma 0.061
+     - sigma 0.079
    * - mirror mismatch
      - slow_cold
-     - sigma 0.367
-     - sigma 0.049
-     - sigma 0.052
+     - sigma 0.360
+     - sigma 0.047
+     - sigma 0.051
    * - resistor mismatch
      - slow_cold
-     - sigma 0.771
-     - sigma 0.050
-     - sigma 0.053
+     - sigma 0.332
+     - sigma 0.048
+     - sigma 0.051
    * - OTA offset
      - slow_cold
-     - sigma 0.656
-     - sigma 0.146
+     - sigma 0.634
+     - sigma 0.138
      - sigma 0.135
    * - vb buffer offset
      - slow_cold
-     - sigma 0.277
+     - sigma 0.159
+     - sigma 0.048
      - sigma 0.055
-     - sigma 0.069
    * - vptat buffer offset
      - slow_cold
-     - sigma 0.334
-     - sigma 0.080
-     - sigma 0.077
+     - sigma 0.183
+     - sigma 0.060
+     - sigma 0.057
    * - sum of systematic shares; root sum of squares of the random ones
      - slow_cold
-     - -0.396; sigma 1.769
-     - -0.220; sigma 0.200
-     - +0.249; sigma 0.206
+     - -0.397; sigma 1.365
+     - -0.224; sigma 0.183
+     - +0.256; sigma 0.189
    * - whole model at the corner; sigma of all sources drawn together
      - slow_cold
-     - -0.396; sigma 1.805
-     - -0.220; sigma 0.171
-     - +0.249; sigma 0.179
+     - -0.397; sigma 1.320
+     - -0.224; sigma 0.150
+     - +0.256; sigma 0.154
    * - curvature and typical residual
      - fast_hot
-     - -0.035
-     - -0.006
-     - -0.061
+     - -0.034
+     - -0.005
+     - -0.059
    * - HBT spread
      - fast_hot
      - +0.882
@@ -174,122 +175,693 @@ trim at both ends of the range, where the trimmed error is largest. The run is `
      - +0.083
    * - resistor spread
      - fast_hot
-     - -0.682
-     - +0.268
-     - -0.372
+     - -0.680
+     - +0.275
+     - -0.373
    * - mirror and offsets, systematic
      - fast_hot
      - +0.001
      - +0.007
-     - -0.008
+     - -0.013
    * - interaction
      - fast_hot
      - +0.004
-     - -0.012
+     - -0.013
      - -0.009
    * - HBT area mismatch
      - fast_hot
-     - sigma 1.348
-     - sigma 0.069
-     - sigma 0.094
+     - sigma 1.066
+     - sigma 0.065
+     - sigma 0.084
    * - mirror mismatch
      - fast_hot
-     - sigma 0.304
-     - sigma 0.051
-     - sigma 0.054
-   * - resistor mismatch
-     - fast_hot
-     - sigma 0.555
+     - sigma 0.298
      - sigma 0.050
      - sigma 0.052
+   * - resistor mismatch
+     - fast_hot
+     - sigma 0.323
+     - sigma 0.051
+     - sigma 0.054
    * - OTA offset
      - fast_hot
-     - sigma 0.705
-     - sigma 0.153
+     - sigma 0.688
      - sigma 0.144
+     - sigma 0.146
    * - vb buffer offset
      - fast_hot
-     - sigma 0.389
-     - sigma 0.061
-     - sigma 0.080
+     - sigma 0.156
+     - sigma 0.054
+     - sigma 0.056
    * - vptat buffer offset
      - fast_hot
-     - sigma 0.399
-     - sigma 0.089
-     - sigma 0.085
+     - sigma 0.177
+     - sigma 0.060
+     - sigma 0.060
    * - sum of systematic shares; root sum of squares of the random ones
      - fast_hot
-     - +0.170; sigma 1.739
-     - +0.210; sigma 0.212
-     - -0.367; sigma 0.221
+     - +0.173; sigma 1.364
+     - +0.216; sigma 0.191
+     - -0.371; sigma 0.202
    * - whole model at the corner; sigma of all sources drawn together
      - fast_hot
-     - +0.170; sigma 1.775
-     - +0.210; sigma 0.180
-     - -0.367; sigma 0.186
+     - +0.173; sigma 1.290
+     - +0.216; sigma 0.157
+     - -0.371; sigma 0.157
+   * - curvature and typical residual
+     - ss_hbt_bcs_cold
+     - -0.034
+     - -0.005
+     - -0.059
+   * - HBT spread
+     - ss_hbt_bcs_cold
+     - +0.882
+     - -0.048
+     - +0.083
+   * - resistor spread
+     - ss_hbt_bcs_cold
+     - +0.644
+     - -0.261
+     - +0.323
+   * - mirror and offsets, systematic
+     - ss_hbt_bcs_cold
+     - +0.000
+     - -0.000
+     - +0.001
+   * - interaction
+     - ss_hbt_bcs_cold
+     - -0.004
+     - +0.009
+     - +0.006
+   * - HBT area mismatch
+     - ss_hbt_bcs_cold
+     - sigma 1.121
+     - sigma 0.065
+     - sigma 0.088
+   * - mirror mismatch
+     - ss_hbt_bcs_cold
+     - sigma 0.353
+     - sigma 0.049
+     - sigma 0.051
+   * - resistor mismatch
+     - ss_hbt_bcs_cold
+     - sigma 0.314
+     - sigma 0.048
+     - sigma 0.051
+   * - OTA offset
+     - ss_hbt_bcs_cold
+     - sigma 0.666
+     - sigma 0.145
+     - sigma 0.141
+   * - vb buffer offset
+     - ss_hbt_bcs_cold
+     - sigma 0.151
+     - sigma 0.051
+     - sigma 0.056
+   * - vptat buffer offset
+     - ss_hbt_bcs_cold
+     - sigma 0.170
+     - sigma 0.059
+     - sigma 0.060
+   * - sum of systematic shares; root sum of squares of the random ones
+     - ss_hbt_bcs_cold
+     - +1.488; sigma 1.405
+     - -0.305; sigma 0.190
+     - +0.354; sigma 0.198
+   * - whole model at the corner; sigma of all sources drawn together
+     - ss_hbt_bcs_cold
+     - +1.488; sigma 1.377
+     - -0.305; sigma 0.164
+     - +0.354; sigma 0.166
+   * - curvature and typical residual
+     - ff_hbt_wcs_hot
+     - -0.034
+     - -0.005
+     - -0.059
+   * - HBT spread
+     - ff_hbt_wcs_hot
+     - -1.011
+     - +0.060
+     - -0.013
+   * - resistor spread
+     - ff_hbt_wcs_hot
+     - -0.680
+     - +0.275
+     - -0.373
+   * - mirror and offsets, systematic
+     - ff_hbt_wcs_hot
+     - +0.000
+     - -0.000
+     - +0.003
+   * - interaction
+     - ff_hbt_wcs_hot
+     - -0.005
+     - +0.015
+     - +0.011
+   * - HBT area mismatch
+     - ff_hbt_wcs_hot
+     - sigma 1.085
+     - sigma 0.059
+     - sigma 0.081
+   * - mirror mismatch
+     - ff_hbt_wcs_hot
+     - sigma 0.325
+     - sigma 0.050
+     - sigma 0.054
+   * - resistor mismatch
+     - ff_hbt_wcs_hot
+     - sigma 0.299
+     - sigma 0.049
+     - sigma 0.051
+   * - OTA offset
+     - ff_hbt_wcs_hot
+     - sigma 0.581
+     - sigma 0.129
+     - sigma 0.122
+   * - vb buffer offset
+     - ff_hbt_wcs_hot
+     - sigma 0.158
+     - sigma 0.050
+     - sigma 0.061
+   * - vptat buffer offset
+     - ff_hbt_wcs_hot
+     - sigma 0.178
+     - sigma 0.059
+     - sigma 0.058
+   * - sum of systematic shares; root sum of squares of the random ones
+     - ff_hbt_wcs_hot
+     - -1.730; sigma 1.329
+     - +0.343; sigma 0.176
+     - -0.432; sigma 0.185
+   * - whole model at the corner; sigma of all sources drawn together
+     - ff_hbt_wcs_hot
+     - -1.730; sigma 1.318
+     - +0.343; sigma 0.137
+     - -0.432; sigma 0.143
 
 .. list-table::
    :header-rows: 1
 
    * - Option
      - Untrimmed sigma at 27 C (C)
+     - Nominal plus 4 sigma (C)
      - Stretch worst of 500 (C)
      - Stretch yield
      - All 30 pass
    * - as built
-     - 1.805
-     - 5.79
-     - 88.6%
-     - 2.6%
-   * - rhigh units of 4 times the area
-     - 1.684
-     - 5.46
-     - 90.4%
-     - 4.8%
+     - 1.318
+     - 7.00
+     - 5.71
+     - 73.0%
+     - 0.0%
+   * - rppd units of 4 times the area
+     - 1.296
+     - 6.91
+     - 5.84
+     - 74.8%
+     - 0.0%
    * - OTA pair and load of twice the area
-     - 1.730
-     - 5.54
-     - 89.2%
-     - 3.2%
-   * - buffer pairs and mirrors of 4 times the area
-     - 1.761
-     - 5.54
-     - 89.4%
-     - 3.5%
-   * - all three above
-     - 1.555
-     - 4.85
-     - 93.0%
-     - 11.3%
-   * - all three and 128 instances each of Q1 and Q2
-     - 1.213
-     - 4.82
-     - 98.4%
-     - 61.6%
+     - 1.253
+     - 6.74
+     - 5.62
+     - 73.6%
+     - 0.0%
+   * - mirror units of twice the area
+     - 1.299
+     - 6.93
+     - 5.61
+     - 74.0%
+     - 0.0%
+   * - Q1 as 512 instances of Nx=1
+     - 1.378
+     - 7.24
+     - 6.23
+     - 71.2%
+     - 0.0%
+   * - Q1 as 512 and Q2 as 128 instances at twice their current
+     - 1.111
+     - 6.17
+     - 4.87
+     - 77.8%
+     - 0.1%
+   * - all of the above
+     - 0.965
+     - 5.59
+     - 4.60
+     - 78.8%
+     - 0.1%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Qd instances (Nx=8)
+     - Corner
+     - n = 2 term of Qd
+     - Untrimmed at 27 C, nominal (C)
+     - Trimmed, nominal (C)
+     - Trimmed, worst of 100 (C)
+   * - 24
+     - slow_cold
+     - x1
+     - -0.856
+     - 0.103
+     - 0.472
+   * - 24
+     - slow_cold
+     - x2
+     - +0.616
+     - 0.983
+     - 1.562
+   * - 24
+     - ss_hbt_bcs_cold
+     - x1
+     - +1.801
+     - 0.626
+     - 1.063
+   * - 24
+     - ss_hbt_bcs_cold
+     - x2
+     - +3.003
+     - 1.453
+     - 1.853
+   * - 36
+     - slow_cold
+     - x1
+     - -0.585
+     - 0.183
+     - 0.752
+   * - 36
+     - slow_cold
+     - x2
+     - +1.483
+     - 1.463
+     - 2.052
+   * - 36
+     - ss_hbt_bcs_cold
+     - x1
+     - +1.648
+     - 0.579
+     - 0.893
+   * - 36
+     - ss_hbt_bcs_cold
+     - x2
+     - +3.380
+     - 1.758
+     - 2.071
+   * - 48
+     - slow_cold
+     - x1
+     - -0.364
+     - 0.309
+     - 0.647
+   * - 48
+     - slow_cold
+     - x2
+     - +2.226
+     - 1.890
+     - 2.247
+   * - 48
+     - ss_hbt_bcs_cold
+     - x1
+     - +1.522
+     - 0.407
+     - 0.817
+   * - 48
+     - ss_hbt_bcs_cold
+     - x2
+     - +3.739
+     - 1.848
+     - 2.326
 
 .. END OF TABLE
 
 Reading the budget
 ------------------
 
-- Before trim, the HBT area mismatch of Q1 against Q2 is the largest share at every corner (sigma 1.28 to 1.35 C),
-  then the OTA's offset and the resistor mismatch (0.56 to 0.77 C each, most of the latter from the rhigh unit of
-  each stack, whose own sigma is about 4%), then the buffers' offsets (0.28 to 0.40 C each) and the mirror
-  (0.30 to 0.37 C). The HBT corners and the resistor corners move the reading by about 1 C and 0.7 C in opposite
-  directions, so the corners' systematic errors stay within 0.4 C.
-- After trim, the resistor corners (Rt/Rpt drifting with temperature) are the largest systematic share (0.26 to
-  0.37 C at the ends) and the OTA's offset the largest random one (sigma 0.13 to 0.15 C). Every share is small
+- Before trim, the HBT area mismatch of Q1 against Q2 is the largest share at every corner (sigma 1.02 to 1.12 C),
+  then the OTA's offset (0.58 to 0.69 C), the mirror (0.30 to 0.36 C), the resistor mismatch (0.30 to 0.33 C) and
+  each buffer's offset (0.15 to 0.18 C). The HBT corners and the resistor corners move the reading by about 1 C
+  and 0.7 C. Where they are tied, as in the limits file, they cancel to within 0.4 C. At the crossed corners they
+  add, to +1.488 C at ss_hbt_bcs_cold and -1.730 C at ff_hbt_wcs_hot.
+- After trim, the resistor corners (Rf/Rpt drifting with temperature) are the largest systematic share (0.26 to
+  0.37 C at the ends) and the OTA's offset the largest random one (sigma 0.12 to 0.15 C). Every share is small
   against the 2.0 C limit.
-- The random shares add up to within 10% of the sigma with every source drawn together, so the sources are
-  nearly independent. The typical card's own residual (0.035 C at 27 C, 0.061 C at 85 C) is the model's, and is
-  larger than the transistors' 0.007 C because the model agrees with them to 0.07 C at tt.
+- Before trim, the random shares add up to within 6% of the sigma with every source drawn together, so the
+  sources are nearly independent. After trim, each share also carries the rounding of the trim step (about 0.05 C
+  sigma, the floor of the smaller shares), so their root sum is 16 to 29% above the sigma drawn together. The
+  typical card's own residual (0.034 C at 27 C, 0.059 C at 85 C) is the model's, and is larger than the
+  transistors' 0.007 C because the model agrees with them to 0.07 C at tt.
 
-The untrimmed stretch row (3 C over the whole range before trim) is out of reach of this core. The HBT area
-mismatch alone has a sigma of 1.28 to 1.35 C at 27 C, and the largest of 30 samples of such a spread is about 2.4
-sigma (3.1 to 3.2 C) before any other share or the temperature slope is added. Only more instances of Q1 and Q2
-shrink it, as 1/sqrt(N), so the stretch row would need at least twice the 64 instances of each in a redrawn core.
-The second table of the run weighs the design options on the model at slow_cold, each by scaling the sigma of its
-source as its area or count would (none of them is built). Each schematic option alone gains little, and all
-three together lift the chance that all 30 samples of the sign-off run meet 3 C from 2.6% to 11%. Doubling Q1 and
-Q2 as well takes it to 62%, so even a redrawn core leaves the stretch row at even odds. No circuit was changed for
-it.
+The second table weighs design options for the untrimmed stretch row (3 C over the whole range before trim) on the
+model at ff_hbt_wcs_hot, each by scaling the sigma of its source as its area or count would (none of them is
+built). At that crossing the nominal reading is already 1.73 C off at 27 C before trim, so about three samples in
+four meet 3 C whatever the option (73% as built, 79% with all of them). There the corner's systematic shift, not
+the matching, decides the row.
+
+Sizing for the margin before trim
+---------------------------------
+
+The target is the untrimmed reading at 27 C at nominal matching plus four sigma of the model's 1000 samples, within
+6.3 C at both crossed corners. As built, ``make model-samples`` gives +1.488 + 4 x 1.377 = +7.00 C at
+ss_hbt_bcs_cold and -1.730 - 4 x 1.325 = -7.03 C at ff_hbt_wcs_hot. At 6.3 C the sigma must come down to 1.20 C at
+the ss crossing and 1.14 C at the ff crossing. By the shares above, only the HBT pair (1.09 to 1.12 C) and the OTA
+(0.58 to 0.67 C) are large enough to give that. The mirror, the resistors and the buffers together come to about
+0.5 C, and halving all of their variances gains about 0.05 C of sigma.
+
+``make sizes`` (``tsense/sizing.py``) runs each option on the model at both crossings, with 1000 samples drawn from
+the corner's own seed and the nominal card at nominal matching. An option changes the card and the draws as the new
+sizes would:
+
+- The HBT counts set how many 10% area draws each group averages, and the card's unit counts. The kit draws each
+  npn13G2 instance's area with the same 10% whatever its Nx, so a wider Nx gains nothing in matching. A wider Nx
+  scales the card's IS with Nx and keeps the other fitted terms (n, xti, eg) of today's Nx.
+- A mirror leg with more units keeps today's unit current. Its ratio to P2 (m1, m3, m4 and their slopes) scales
+  with its units, and each unit is drawn with today's unit sigma.
+- Rpt as two stacks in parallel halves the card's rpt and doubles rf_groups so that Rf stays ten stacks. Rpt is
+  drawn as the parallel of two drawn stacks.
+- A larger OTA pair and load, buffer pair, mirror unit or rppd unit scales its spread as one over the square root
+  of its area, as the options of ``make budget`` do.
+
+Every figure of the first table comes from the model before trim, except the trimmed worst, which is the largest
+error after the one-point trim over the 1000 samples. The supply current adds each added mirror unit at today's
+unit current (0.5 uA for P1 and P2) to the 32.3 uA measured at tt. The added areas are the drawn core's pitches for
+the HBTs (7.11 um rows, 6.3 um an Nx=1 instance and 1.85 um more an emitter) and the mirror rows (3.0 um x 32.68 um),
+and W x L of the devices for the resistors, the OTA and the buffers. They leave out wiring, rings and the wider
+cascodes that the doubled legs need. Q1's Vbe change is the model's ve against the as-built card at 27 C. Both
+tables are from one run of ``make sizes`` on this branch, which took 3.1 minutes on two cores.
+
+.. SIZING TABLE FROM THE RUN
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Crossing
+     - Untrimmed at 27 C, nominal (C)
+     - Sigma of 1000 (C)
+     - Nominal plus 4 sigma (C)
+     - Trimmed, nominal (C)
+     - Trimmed, worst of 1000 (C)
+     - Q1 Vbe change at 27 C (mV)
+   * - as built
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.377
+     - +7.00
+     - 0.354
+     - 0.846
+     - +0.0
+   * - as built
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.325
+     - -7.03
+     - 0.432
+     - 0.912
+     - +0.0
+   * - a
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.219
+     - +6.36
+     - 0.354
+     - 0.926
+     - +0.0
+   * - a
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.133
+     - -6.26
+     - 0.432
+     - 1.022
+     - +0.0
+   * - b
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.115
+     - +5.95
+     - 0.354
+     - 0.792
+     - +0.0
+   * - b
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.044
+     - -5.91
+     - 0.432
+     - 0.886
+     - +0.0
+   * - c
+     - ss_hbt_bcs_cold
+     - +1.504
+     - 1.296
+     - +6.69
+     - 0.369
+     - 0.885
+     - -18.4
+   * - c
+     - ff_hbt_wcs_hot
+     - -1.712
+     - 1.307
+     - -6.94
+     - 0.414
+     - 0.915
+     - -18.4
+   * - d1
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.216
+     - +6.35
+     - 0.354
+     - 0.932
+     - +0.0
+   * - d1
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.157
+     - -6.36
+     - 0.432
+     - 0.886
+     - +0.0
+   * - d2
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.123
+     - +5.98
+     - 0.354
+     - 0.841
+     - +0.0
+   * - d2
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.067
+     - -6.00
+     - 0.432
+     - 0.834
+     - +0.0
+   * - d3
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.135
+     - +6.03
+     - 0.354
+     - 0.951
+     - +0.0
+   * - d3
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.070
+     - -6.01
+     - 0.432
+     - 0.928
+     - +0.0
+   * - d4
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.108
+     - +5.92
+     - 0.354
+     - 0.863
+     - +0.0
+   * - d4
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.108
+     - -6.16
+     - 0.432
+     - 0.929
+     - +0.0
+   * - d5
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.161
+     - +6.13
+     - 0.354
+     - 0.940
+     - +0.0
+   * - d5
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.101
+     - -6.13
+     - 0.432
+     - 0.943
+     - +0.0
+   * - d6
+     - ss_hbt_bcs_cold
+     - +1.488
+     - 1.244
+     - +6.47
+     - 0.354
+     - 0.812
+     - +0.0
+   * - d6
+     - ff_hbt_wcs_hot
+     - -1.730
+     - 1.204
+     - -6.55
+     - 0.432
+     - 0.846
+     - +0.0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Change
+     - Supply at tt (uA)
+     - Added HBT area (um2)
+     - Added mirror area (um2)
+     - Added resistor area (um2)
+     - Other added area (um2)
+     - Worst reach (C)
+     - Within 6.3 C
+   * - as built
+     - Q1 256 Nx=2, Q2 64 Nx=1, P1 and P2 4 units, Rpt one stack
+     - 32.3
+     - 0
+     - 0
+     - 0
+     - 0
+     - -7.03
+     - no
+   * - a
+     - Q1 256 Nx=4, Q2 128, twice Ipt (P1 and P2 8 units, Rpt two stacks in parallel)
+     - 36.3
+     - 9601
+     - 784
+     - 121
+     - 0
+     - +6.36
+     - no
+   * - b
+     - a, and the OTA pair and load at twice the area
+     - 36.3
+     - 9601
+     - 784
+     - 121
+     - 4800
+     - +5.95
+     - yes
+   * - c
+     - Q1 128 Nx=8, Q2 128, Ipt as built
+     - 32.3
+     - 5551
+     - 0
+     - 0
+     - 0
+     - -6.94
+     - no
+   * - d1
+     - Q2 128 at twice its current (P1 8 units), Q1 and Rpt as built
+     - 34.3
+     - 2867
+     - 392
+     - 0
+     - 0
+     - -6.36
+     - no
+   * - d2
+     - d1, and the OTA pair and load at twice the area
+     - 34.3
+     - 2867
+     - 392
+     - 0
+     - 4800
+     - -6.00
+     - yes
+   * - d3
+     - Q2 256 at four times its current (P1 16 units), Q1 and Rpt as built
+     - 38.3
+     - 8600
+     - 1176
+     - 0
+     - 0
+     - +6.03
+     - yes
+   * - d4
+     - Q2 192 at three times its current (P1 12 units), Q1 and Rpt as built
+     - 36.3
+     - 5734
+     - 784
+     - 0
+     - 0
+     - -6.16
+     - yes
+   * - d5
+     - d1, and the mirror units and buffer pairs at twice the area, rppd units at four times
+     - 34.3
+     - 2867
+     - 1765
+     - 3158
+     - 880
+     - +6.13
+     - yes
+   * - d6
+     - no HBT change: OTA pair and load, mirror units and buffer pairs at twice the area, rppd units at four times
+     - 32.3
+     - 0
+     - 1373
+     - 3158
+     - 5680
+     - -6.55
+     - no
+
+.. END OF SIZING TABLE
+
+Reading the options
+-------------------
+
+- Option a (Q1 as 256 Nx=4 and Q2 as 128 at twice Ipt) brings the area-ratio sigma from 1.40% to 1.08% and reaches
+  6.36 C at the ss crossing, just short of the target. Option b adds the OTA at twice the area and reaches 5.95 C
+  and 5.91 C.
+- Option c (Q1 as 128 Nx=8 and Q2 as 128 at today's current) halves both current densities. Q1's Vbe drops by
+  18.4 mV at 27 C and by 21.9 mV at 85 C. Q1's Vbe at fast_hot and 3.0 V is already below the card's fitted
+  range, so it must not drop further. The reading gains only 0.1 to 0.3 C.
+- Running Q2 alone at a higher current (options d1, d3 and d4) gives the same area-ratio sigma as a larger Q1, with
+  Q1, Rpt, P2, P3 and P4 as built. Q2 keeps today's current density and the ratio stays 8, since P1 carries twice,
+  three or four times P2's current. Option d1 (Q2 as 128) matches option a within the sampling noise for half the
+  added current and less than a third of its HBT area.
+- Option d3 (Q2 as 256 at four times its current, sigma 0.88%) reaches 6.03 C and 6.01 C, and d4 (Q2 as 192) 5.92 C
+  and 6.16 C. Options d2 (d1 and the OTA at twice the area) and d5 (d1 and every smaller share enlarged) reach
+  6.00 C and 6.13 C at the worse crossing.
+- The larger passives and amplifiers alone (option d6) reach 6.47 C and 6.55 C, short of the target.
+- No option moves the trimmed error past 1.03 C of the 2.0 C limit.
+
+The model holds no term that depends on the core's current apart from the HBT unit laws, so an option that keeps
+every current density keeps the nominal reading to the last digit. It leaves out the P1 and P2 cascodes at a larger
+current (their Vsd would move the mirror's systematic ratio unless they are widened with the leg), the larger
+current in the emitter bus, the loop's poles with Rpt halved or with larger arrays on va and vr, any Nx dependence
+of the kit's HBT beyond IS, and the gradients of a larger array. A sigma from 1000 samples is uncertain by about
+2.2%, about 0.1 C of the reach, and each option draws its own stream, so options closer than 0.1 C are not told
+apart. Option d4 at the ss crossing below d3 is such a case.
+
+We would build option d3. It meets the target at both crossings with 0.27 C to spare, adds 6.0 uA (38.3 uA at tt
+against the 45 uA limit), 192 Nx=1 instances and twelve P1 rows, and keeps Q1, Rpt, the trim string and the OTA
+as built. With 256 instances each, Q1 and Q2 can be interleaved one for one in the array. Its costs outside the
+model are a P1 cascode four times as wide and an extracted core of 669 npn13G2 against 477, which lengthens every
+sign-off run of the core. Option d4 costs 64 fewer instances and 2 uA less and still meets the target, but by
+0.14 C, within twice the sampling noise. Options d2 and d5 meet it with the least added current and HBT area. Option
+d2 needs the larger OTA that stalled the Gray-order code sweep at the ss crossing. Option d5 doubles the mirror's
+gate load on pg, which once set a low pole in the loop, and widens the buffers' input pairs, and it meets the target
+by 0.17 C.

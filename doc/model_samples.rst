@@ -7,7 +7,7 @@ bench on the extracted core (unit runs of each HBT group and resistor, and the g
 The samples draw every device as the kit does:
 
 - every npn13G2 instance's emitter area with 10% sigma (the kit's ``qarea``), so each HBT group's area error is
-  the mean of its own instances (64 for Q1 and Q2, 4 for Q3, 48 for Qd);
+  the mean of its own instances (256 for Q1, 64 for Q2, 4 for Q3, 48 for Qd);
 - every rhigh and rppd unit of Rpt and of the ten Rf groups, and the 64 string units below the nominal tap, each
   with the relative sigma of 200 copies of that unit run in the kit's mismatch models at the corner;
 - every mirror unit of P1, P2, P3 and P4 with the current sigma of 200 copies at its own gate voltage and Vsd;
@@ -39,65 +39,135 @@ and the stretch row missed by 16 of 200 samples.
    * - trimmed_error
      - tt
      - 1000
-     - 0.181
-     - 0.104
-     - 0.632
+     - 0.163
+     - 0.096
+     - 0.557
      - 100.0%
    * - untrimmed_error
      - tt
      - 1000
-     - -0.009
-     - 1.725
-     - 5.607
+     - -0.022
+     - 1.360
+     - 4.732
      - 100.0%
    * - untrimmed_error_stretch
      - tt
      - 1000
-     - 1.491
-     - 1.005
-     - 5.665
-     - 91.6%
+     - 1.159
+     - 0.838
+     - 4.936
+     - 95.8%
    * - trimmed_error
      - slow_cold
      - 1000
-     - 0.324
-     - 0.157
-     - 0.839
+     - 0.323
+     - 0.142
+     - 0.892
      - 100.0%
    * - untrimmed_error
      - slow_cold
      - 1000
-     - -0.406
-     - 1.814
-     - -5.965
+     - -0.379
+     - 1.380
+     - 5.126
      - 100.0%
    * - untrimmed_error_stretch
      - slow_cold
      - 1000
-     - 1.661
-     - 1.127
-     - 6.142
-     - 87.1%
+     - 1.344
+     - 0.852
+     - 5.293
+     - 95.0%
    * - trimmed_error
      - fast_hot
      - 1000
-     - 0.374
-     - 0.167
-     - 0.909
+     - 0.371
+     - 0.155
+     - 0.914
      - 100.0%
    * - untrimmed_error
      - fast_hot
      - 1000
-     - 0.211
-     - 1.758
-     - -6.207
+     - 0.236
+     - 1.335
+     - 4.989
      - 100.0%
    * - untrimmed_error_stretch
      - fast_hot
      - 1000
-     - 1.663
-     - 1.058
-     - 6.224
-     - 88.0%
+     - 1.345
+     - 0.801
+     - 5.232
+     - 95.7%
+   * - trimmed_error
+     - ss_hbt_bcs_cold
+     - 1000
+     - 0.414
+     - 0.159
+     - 0.846
+     - 100.0%
+   * - untrimmed_error
+     - ss_hbt_bcs_cold
+     - 1000
+     - 1.533
+     - 1.377
+     - 5.780
+     - 100.0%
+   * - untrimmed_error_stretch
+     - ss_hbt_bcs_cold
+     - 1000
+     - 2.093
+     - 1.116
+     - 5.794
+     - 77.8%
+   * - trimmed_error
+     - ff_hbt_wcs_hot
+     - 1000
+     - 0.474
+     - 0.147
+     - 0.912
+     - 100.0%
+   * - untrimmed_error
+     - ff_hbt_wcs_hot
+     - 1000
+     - -1.747
+     - 1.325
+     - -6.057
+     - 100.0%
+   * - untrimmed_error_stretch
+     - ff_hbt_wcs_hot
+     - 1000
+     - 2.329
+     - 1.099
+     - 6.401
+     - 72.5%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed at 27 C, nominal matching (C)
+     - Sigma (C)
+     - Nominal plus 4 sigma (C)
+   * - tt
+     - -0.034
+     - 1.360
+     - 5.47
+   * - slow_cold
+     - -0.397
+     - 1.380
+     - 5.92
+   * - fast_hot
+     - +0.173
+     - 1.335
+     - 5.51
+   * - ss_hbt_bcs_cold
+     - +1.488
+     - 1.377
+     - 7.00
+   * - ff_hbt_wcs_hot
+     - -1.730
+     - 1.325
+     - 7.03
 
 .. END OF TABLE
