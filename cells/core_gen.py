@@ -4,10 +4,10 @@
 from pathlib import Path
 
 # HBT COUNTS
-Q1_COUNT = 256  # Nx=2, area ratio error 0.1 sqrt(1/256 + 1/64) from 10 % area sigma per instance
-Q2_COUNT = 64  # Nx=1
+Q1_COUNT = 256  # Nx=2, area ratio error 0.1 sqrt(1/256 + 1/256) from 10 % area sigma per instance
+Q2_COUNT = 256  # Nx=1, four times Ipt, Ipt/64 a unit as at 64 units
 Q3_COUNT = 4  # Nx=1, sets Icd to about 0.45 Ipt at 27 C
-QD_COUNT = 48  # Nx=8, six units of Q2's area
+QD_COUNT = 48  # Nx=8, 384 emitters
 DUMMY_COUNT = 105  # Nx=2, round the array and at the ends of its Q2 rows in layout/core.py
 
 MARKER = "* HBT ARRAYS"
