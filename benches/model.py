@@ -15,12 +15,14 @@ UNIT_STEPS = 11
 SWEEPS = ("dc temp 85 -20 -1", "dc temp -20 85 1")
 
 # UNIT DRIVES
-# Currents per instance span the operating range of each group at every corner: Q1 and Q2 carry Ipt over their
-# count, Q3 what Qd leaves of Ipt over its count, and Qd about Ipt/100 per instance. The spans are given for the
-# instance counts below and scale with the core's own counts.
+# Currents per instance span the operating range of each group at every corner: Q1 carries Ipt and Q2 the P1/P2
+# multiple of it over their counts, Q3 what Qd leaves of Ipt over its count, and Qd about Ipt/100 per instance. The
+# spans are given for the instance counts below and scale with the core's own counts.
+MIRROR_UNITS = testbench.mirror_units()
+P1_RATIO = MIRROR_UNITS["p1"] / MIRROR_UNITS["p2"]
 DRIVES = {
     "q1": ("diode", 64, 15e-9, 60e-9),
-    "q2": ("diode", 64, 15e-9, 60e-9),
+    "q2": ("diode", 64 * P1_RATIO, 15e-9, 60e-9),
     "q3": ("diode", 4, 100e-9, 500e-9),
     "qd": ("saturated", 48, 5e-9, 60e-9),
 }
@@ -200,7 +202,7 @@ def generator_parameters(columns, laws):
 # MODEL CARD
 
 def card_values(laws, measured):
-    values = {"tnom": TNOM, **{f"{name}_units": count for name, (count, _) in GROUPS.items()}}
+    values = {"tnom": TNOM, "m1": P1_RATIO, **{f"{name}_units": count for name, (count, _) in GROUPS.items()}}
     for name in ("q1", "q2", "q3"):
         for key in ("is", "n", "xti", "eg"):
             values[f"{name}_{key}"] = laws[name][key]

@@ -17,7 +17,7 @@ module tsense(vdd, vss, trim6, trim5, trim4, trim3, trim2, trim1, trim0, vb, vpt
     parameter real qd_is2 = 1e-13, qd_xti2 = 2.0, qd_eg2 = 1.1;
 
     // UNIT COUNTS AND AREA ERRORS
-    parameter real q1_units = 256, q2_units = 64, q3_units = 4, qd_units = 48;
+    parameter real q1_units = 256, q2_units = 256, q3_units = 4, qd_units = 48;
     parameter real q1_area = 1, q2_area = 1, q3_area = 1, qd_area = 1;
 
     // MIRROR

@@ -91,7 +91,7 @@ def test_parallel_stacks_keep_rf_and_halve_rpt_variance():
 
 def test_more_mirror_units_narrow_m1():
     rng = np.random.default_rng(12)
-    units = dict(montecarlo.MIRROR_UNITS, p1=8)
+    units = dict(sizing.STUDY_MIRROR, p1=8)
     draws = [montecarlo.draw(dict(CARD, m1=2.0), SPREAD, rng, ("mirror",), mirror_units=units) for _ in range(4000)]
     m1 = np.array([values["m1"] for values in draws])
     assert np.mean(m1) == pytest.approx(2.0, rel=1e-3)

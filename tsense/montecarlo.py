@@ -37,7 +37,7 @@ LIMITS = {"trimmed_error": 2.0, "untrimmed_error": 7.0, "untrimmed_error_stretch
 # The kit draws every npn13G2 instance's emitter area with 10% sigma (qarea in sg13g2_hbt_mod_mismatch.lib)
 HBT_AREA_SIGMA = 0.10
 GROUPS = {name: count for name, (count, _) in testbench.hbt_groups().items()}
-MIRROR_UNITS = {"p1": 4, "p2": 4, "p3": 2, "p4": 4}
+MIRROR_UNITS = testbench.mirror_units()
 STACK_RPPD = 10
 RF_GROUPS = 10
 STRING_UNITS = 64

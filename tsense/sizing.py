@@ -16,11 +16,16 @@ BEGIN, END = ".. SIZING TABLE FROM THE RUN", ".. END OF SIZING TABLE"
 OUT = montecarlo.OUT / "sizes"
 TARGET = 6.3
 
+# CORE WEIGHED
+# The options were weighed against the core as it was then, with cards of that core from make model-samples
+STUDY_GROUPS = {"q1": (256, 2), "q2": (64, 1), "q3": (4, 1), "qd": (48, 8)}
+STUDY_MIRROR = {"p1": 4, "p2": 4, "p3": 2, "p4": 4}
+
 # SUPPLY
 # Every mirror unit runs at the current of its leg today, so an added unit adds its own current
 SUPPLY = 32.3e-6
 SUPPLY_LIMIT = 45e-6
-UNIT_CURRENT = {leg: montecarlo.MIRROR_DEVICES["p3" if leg == "p3" else "p124"][1] for leg in montecarlo.MIRROR_UNITS}
+UNIT_CURRENT = {leg: montecarlo.MIRROR_DEVICES["p3" if leg == "p3" else "p124"][1] for leg in STUDY_MIRROR}
 
 # AREA
 # HBT and mirror pitches of the drawn core (layout/core.py), the other blocks by their devices' W x L
@@ -80,12 +85,12 @@ SIZES = {
 
 # SIZED CARDS
 
-def groups(size, built=montecarlo.GROUPS):
+def groups(size, built=STUDY_GROUPS):
     return dict(built, **{name: count for name, (count, _) in size.hbt.items()})
 
 
 def mirror_units(size):
-    return dict(montecarlo.MIRROR_UNITS, **size.mirror)
+    return dict(STUDY_MIRROR, **size.mirror)
 
 
 def emitters(hbt, group):
@@ -98,7 +103,7 @@ def ipt_ratio(size, built):
     units = mirror_units(size)
     hbt = dict(built, **size.hbt)
     ratio = (units["p1"] / units["p2"]) * emitters(hbt, "q1") / emitters(hbt, "q2")
-    today = (montecarlo.MIRROR_UNITS["p1"] / montecarlo.MIRROR_UNITS["p2"]) * emitters(built, "q1") / emitters(built, "q2")
+    today = (STUDY_MIRROR["p1"] / STUDY_MIRROR["p2"]) * emitters(built, "q1") / emitters(built, "q2")
     if ratio <= 1:
         raise SpiceError(f"a Q1 to Q2 ratio of {ratio:g} leaves no PTAT voltage")
     return size.stacks * math.log(ratio) / math.log(today)
@@ -111,12 +116,12 @@ def check(size, built):
         if name not in built:
             raise SpiceError(f"no HBT group {name}")
     for name, count in size.mirror.items():
-        if name not in montecarlo.MIRROR_UNITS or count < 1:
+        if name not in STUDY_MIRROR or count < 1:
             raise SpiceError(f"no mirror leg {name} of {count} units")
     if size.stacks < 1:
         raise SpiceError("Rpt needs one stack or more")
     units = mirror_units(size)
-    unit_current = ipt_ratio(size, built) * montecarlo.MIRROR_UNITS["p2"] / units["p2"]
+    unit_current = ipt_ratio(size, built) * STUDY_MIRROR["p2"] / units["p2"]
     if abs(unit_current - 1) > 0.01:
         raise SpiceError(f"P2's units would run at {unit_current:.3f} times today's current")
 
@@ -135,7 +140,7 @@ def sized(card, size, built):
         scale(f"{name}_units", count / built[name][0])
         scale(f"{name}_is", nx / built[name][1])
     units = mirror_units(size)
-    base = montecarlo.MIRROR_UNITS
+    base = STUDY_MIRROR
     for ratio, leg in (("m1", "p1"), ("m3", "p3"), ("m4", "p4")):
         factor = (units[leg] / base[leg]) / (units["p2"] / base["p2"])
         if factor != 1:
@@ -154,10 +159,10 @@ def instance_area(nx):
 def costs(size, built):
     """Added supply current in A and added area in um2 of the HBT array, the mirror, the resistors and the rest."""
     check(size, built)
-    current = sum((count - montecarlo.MIRROR_UNITS[leg]) * UNIT_CURRENT[leg] for leg, count in size.mirror.items())
+    current = sum((count - STUDY_MIRROR[leg]) * UNIT_CURRENT[leg] for leg, count in size.mirror.items())
     hbt = sum(count * instance_area(nx) - built[name][0] * instance_area(built[name][1])
               for name, (count, nx) in size.hbt.items())
-    rows = sum(count - montecarlo.MIRROR_UNITS[leg] for leg, count in size.mirror.items())
+    rows = sum(count - STUDY_MIRROR[leg] for leg, count in size.mirror.items())
     if "p124_sigma" in size.scales:
         rows += MIRROR_ROWS * (size.scales["p124_sigma"] ** -2 - 1)
     resistor = (size.stacks - 1) * STACK_AREA
@@ -205,7 +210,7 @@ def corner_sizes(corner, samples=montecarlo.SAMPLES):
         raise SpiceError(f"no mismatch spreads at {path} ({error}); run make model-samples first") from None
     coefficients = reading.load_coefficients()
     osdi = model.compile_model(folder)
-    built = testbench.hbt_groups()
+    built = STUDY_GROUPS
     vdd = montecarlo.CORNERS[corner]["vdd"]
     cards = {name: sized(card, size, built) for name, size in SIZES.items()}
     vbe = dict(zip(SIZES, vbe_changes(list(cards.values()), osdi, vdd, folder)))
@@ -265,7 +270,11 @@ def cost_table(results, built):
 def main(arguments):
     cores = int(arguments[0]) if arguments and arguments[0].isdigit() else 2
     started = time.time()
-    built = testbench.hbt_groups()
+    present = testbench.hbt_groups(), testbench.mirror_units()
+    if present != (STUDY_GROUPS, STUDY_MIRROR):
+        raise SpiceError(f"the options are weighed against the core of {STUDY_GROUPS} and mirror {STUDY_MIRROR}, "
+                         f"and the present core has {present[0]} and {present[1]}, whose cards would not match")
+    built = STUDY_GROUPS
     for size in SIZES.values():
         if SUPPLY + costs(size, built)[0] > SUPPLY_LIMIT:
             raise SpiceError(f"{size.about} draws more than {1e6 * SUPPLY_LIMIT:.0f} uA")

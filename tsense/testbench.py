@@ -105,3 +105,23 @@ def hbt_groups(schematic=CORE):
             raise SpiceError(f"{schematic}: group {name} has Nx {sorted(widths)}, not one width")
         groups[name] = (len(found[name]), widths.pop())
     return groups
+
+
+MIRROR_LEGS = {"s1": "p1", "s2": "p2", "s3": "p3", "s4": "p4"}
+
+
+def mirror_units(schematic=CORE):
+    """{leg: units} of the mirror legs P1 to P4, by drain net, from the core's schematic; each unit is one pg device."""
+    try:
+        text = Path(schematic).read_text()
+    except OSError as error:
+        raise SpiceError(f"no core schematic: {error}") from None
+    units = dict.fromkeys(MIRROR_LEGS.values(), 0)
+    for drain in re.findall(r"(?im)^x\S+\s+(\S+)\s+pg\s+vdd\s+vdd\s+sg13_hv_pmos\b", text):
+        if drain.lower() in MIRROR_LEGS:
+            units[MIRROR_LEGS[drain.lower()]] += 1
+    missing = sorted(leg for leg, count in units.items() if count == 0)
+    if missing:
+        raise SpiceError(f"{schematic}: no mirror units for {', '.join(missing)}")
+    return units
+
