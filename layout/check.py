@@ -58,8 +58,8 @@ WIDE_SPACE_RULES = [
 HBT_GROUPS = {"q1": "ve", "q2": "va", "q3": "vb", "qd": "qd"}  # group: base net
 PMOS_GROUPS = {"p1": "s1", "p2": "s2", "p4": "s4"}  # group: drain net
 PMOS_GATE_NET = "pg"
-# One of 64 Q2 units moved 75 um, from the middle of a 150 um array to its edge, pulls the Q2 centroid 1.2 um.
-# A layout mirrored on the 5 nm grid stays within a few nm, so 0.1 um separates the two by more than ten.
+# One of 256 Q2 units moved 128 um, from beside the array centre to its corner, pulls the Q2 centroid 0.5 um.
+# A layout mirrored on the 5 nm grid stays within a few nm, so 0.1 um lies five times or more from either.
 CENTROID_TOLERANCE = 0.1  # um
 
 # NETLIST DEVICES

@@ -67,13 +67,15 @@ cascode = layout.create_cell("pmosHV", "SG13_dev", {"w": "8u", "l": "2u", "ng": 
 #   1 Q1 (Nx=2), d Qd (Nx=8), 2 Q2 (Nx=1), 3 Q3 (Nx=1), D dummy (Nx=2, shorted to vss)
 # Dummies are Nx=2 because a shorted Nx=1 npn13G2 in the extracted netlist sends every operating point of the
 # circuit into gmin stepping.
-# A wide row holds 16 Q1 and 3 Qd, the Qd six units apart and staggered from row to row. Dummies pad the Q2 rows
-# and the edge rows to within 1 um of the wide rows' ends.
-WIDE_UPPER = {1: "1d11111d11111d11111", 2: "1111d11111d11111d11", 3: "d11111d11111d111111",
-              4: "111d11111d11111d111", 5: "111111d11111d11111d", 6: "11d11111d11111d1111",
-              8: "11111d11111d11111d1", 9: "1d11111d11111d11111"}
-SINGLE_UPPER = {0: "DD" + "2" * 12 + "3D3" + "2" * 12 + "DD", 7: "DDDD" + "2" * 10 + "3" + "2" * 10 + "DDDDD",
-                10: "D" * 25}
+# A wide row holds 16 Q1 and 3 Qd, the Qd six units apart and staggered from row to row. The Q2 rows sit at 0, 2,
+# 5, 8 and 11 from the centre with wide rows between them, so Q2 spans the array's height as Q1 and Qd do. Dummies
+# pad the Q2 rows and the edge rows to within 1 um of the wide rows' ends.
+WIDE_UPPER = {1: "1d11111d11111d11111", 3: "1111d11111d11111d11", 4: "d11111d11111d111111",
+              6: "111d11111d11111d111", 7: "111111d11111d11111d", 9: "11d11111d11111d1111",
+              10: "11111d11111d11111d1", 12: "1d11111d11111d11111"}
+SINGLE_UPPER = {0: "DD" + "2" * 12 + "3D3" + "2" * 12 + "DD", 2: "D" + "2" * 15 + "3" + "2" * 14 + "D",
+                5: "D" + "2" * 30 + "D", 8: "2" * 31 + "D", 11: "DD" + "2" * 13 + "D" + "2" * 13 + "DD",
+                13: "D" * 25}
 rows = {}
 for row, pattern in WIDE_UPPER.items():
     rows[row] = "D" + pattern + "D"
@@ -84,10 +86,10 @@ for row, pattern in SINGLE_UPPER.items():
 
 BOX_BOTTOM, BOX_TOP = -3.33, 3.78  # the PCell's pSD box about its emitters
 ROW_PITCH = BOX_TOP - BOX_BOTTOM  # rings 0.4 um apart
-STRIP_ROWS = (1, 5, 8)  # a substrate strip above these rows and below their partners, for LU.b
+STRIP_ROWS = (1, 5, 9, 12)  # a substrate strip above these rows and below their partners, for LU.b
 STRIP_GAP = 1.0
 row_y = {0: 0.0}
-for row in range(1, 11):
+for row in range(1, max(rows) + 1):
     row_y[row] = row_y[row - 1] + ROW_PITCH + (STRIP_GAP if row - 1 in STRIP_ROWS else 0)
     row_y[-row] = -row_y[row]
 
@@ -133,7 +135,7 @@ SINGLE_NETS = {"high": "va", "middle": "vss", "low": "vb"}
 
 # Vertical M4 buses right of the array. With va closest to the mirror, only va tracks cross the vb bus, and the
 # cascode drain that lands on vb must stay clear of them.
-ARRAY_RIGHT = 102.425  # box edge of the wide rows' end dummies; the Q2 rows reach 103.025
+ARRAY_RIGHT = 102.425  # box edge of the wide rows' end dummies; the widest Q2 rows reach 102.85
 BUS_X = {"vss": (104.5, 106.5), "ve": (107.5, 109.0), "qd": (110.0, 111.5), "vb": (112.5, 114.0),
          "va": (115.0, 116.5)}
 bus_span = {}
@@ -220,18 +222,20 @@ LEFT_TIE_X = CASCODE_X + 11.0
 MIRROR_X = LEFT_TIE_X + 1.8
 MIRROR_RIGHT = MIRROR_X + 32.68
 RIGHT_TIE_X = MIRROR_RIGHT + 0.8
-MIRROR_Y = -32.0
+MIRROR_Y = -47.0
 MIRROR_PITCH = 3.0
-CASCODE_Y = -27.0
+CASCODE_Y = MIRROR_Y + 14.0  # puts the gate line over the top cascode, xpdc
 CASCODE_PITCH = 9.0
 GATE_SPINE_X = MIRROR_X + 28.0  # over the gate of every row, l=8u included
 
-# (device, drain net) bottom to top; P1, P2 and P4 interleaved as ABCCBAABCCBA, so their gate centroids meet. An
-# off row (drain vdd) at each end of that block gives every matched row a like neighbour.
-MIRROR_ROWS = [(pmos16, "sd"), (pmos16, "s3"), (pmos32, "vdd"), *[(pmos32, "s" + unit) for unit in "124421124421"],
+# (device, drain net) bottom to top; P1, P2 and P4 interleaved in an order that reads the same from either end, so
+# their gate centroids meet, and every P2 and P4 row lies between two P1 rows. An off row (drain vdd) at each end of
+# that block gives every matched row a like neighbour.
+MIRROR_ORDER = "121141141121" + "121141141121"[::-1]
+MIRROR_ROWS = [(pmos16, "sd"), (pmos16, "s3"), (pmos32, "vdd"), *[(pmos32, "s" + unit) for unit in MIRROR_ORDER],
                (pmos32, "vdd"), (pmos16, "s3"), (pmos16, "sd"), (pmos8, "s5")]
 # (source net, drain net), bottom to top; xpdc on top, where the gate line reaches its drain
-CASCODES = [("s5", "ibias"), ("s4", "iptat"), ("s3", "vb"), ("s2", "vr"), ("s1", "va"), ("sd", "pg")]
+CASCODES = [("s5", "ibias"), ("s4", "iptat"), ("s3", "vb"), ("s2", "vr"), *[("s1", "va")] * 4, ("sd", "pg")]
 SOURCE_BUSES = ["sd", "s1", "s2", "s3", "s4", "s5"]
 
 source_bus_x = {net: SOURCE_BUS_X + index * SOURCE_BUS_PITCH + 0.3 for index, net in enumerate(SOURCE_BUSES)}
@@ -311,7 +315,9 @@ for (source, drain), y in zip(CASCODES, cascode_y):
         rect("Metal2", CASCODE_X - 3.0, drain_y - 0.15, GATE_SPINE_X + 0.15, drain_y + 0.15)
     else:
         rect("Metal2", CASCODE_X - 3.0, drain_y - 0.15, CASCODE_X + 0.3, drain_y + 0.15)
-    label("Metal2", drain, CASCODE_X - 2.0, drain_y)
+    if drain not in labelled:
+        label("Metal2", drain, CASCODE_X - 2.0, drain_y)
+        labelled.add(drain)
 
 for net, (left, right) in BUS_X.items():
     low, high = bus_span[net]
@@ -356,4 +362,4 @@ if "png" in globals():
     view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1000, 620)
+    view.save_image(png, 1000, 740)

@@ -270,9 +270,11 @@ def test_core_schematic_counts():
     path = Path(__file__).resolve().parent.parent / "cells" / "core.spice"
     devices = check.instances(path, "core")
     assert check.npn_counts(devices, path) == {
-        ("ve", "ve", "vss"): {2: 256}, ("va", "va", "vss"): {1: 64}, ("vb", "vb", "vss"): {1: 4},
-        ("vss", "qd", "vss"): {8: 48}, ("vss", "vss", "vss"): {2: 105}}
-    assert check.mirror_counts(devices, path) == {group: {(2.0, 32.0, "vdd", "vdd"): 4} for group in ("p1", "p2", "p4")}
+        ("ve", "ve", "vss"): {2: 256}, ("va", "va", "vss"): {1: 256}, ("vb", "vb", "vss"): {1: 4},
+        ("vss", "qd", "vss"): {8: 48}, ("vss", "vss", "vss"): {2: 107}}
+    assert check.mirror_counts(devices, path) == {"p1": {(2.0, 32.0, "vdd", "vdd"): 16},
+                                                  "p2": {(2.0, 32.0, "vdd", "vdd"): 4},
+                                                  "p4": {(2.0, 32.0, "vdd", "vdd"): 4}}
     assert check.multiplied(devices) == []
 
 
