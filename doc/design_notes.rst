@@ -90,6 +90,20 @@ Drawn core
 - **P1 held both ends of the mirror block.** Fix: an off w=2u l=32u row (gate, source, drain and well on vdd) at
   each end of the P1, P2 and P4 rows, so every matched row sees a like neighbour. The poly gate spine is broken at
   these rows and its pieces are joined in Metal2.
+- **Q2 grew to 256 Nx=1 units and P1 to 16 mirror units.** The array now has 27 rows: the 16 rows of 16 Q1 and
+  3 Qd, nine Q2 rows at 0, 2, 5, 8 and 11 rows from the centre on either side, and a dummy row at each edge. The Q2
+  rows sit between the wide rows through the whole height instead of only near the centre and the edges, and they
+  also hold the four Q3 (two in row 0, one in each row 2). Each Q2 row is padded with Nx=2 dummies to within 1 um
+  of the wide rows' ends, for 107 dummies in all. A fourth substrate strip on each side keeps the worst LU.b
+  distance at 11.8 um, as before. The mirror block holds 24 matched rows in the order 121141141121 and its
+  reverse (1, 2 and 4 for P1, P2 and P4), so every P2 and P4 row lies between two P1 rows, with the off rows at both ends as before. The column
+  holds nine cascodes with the four of P1 together. The column starts 14 um above the bottom mirror row, where it
+  started 5 um above, so that the gate line still lands on xpdc's drain above the taller block. The core grew from
+  270 x 155 um (42,000 um2) to 270 x 200 um (54,000 um2). DRC, LVS and the layout check passed on the first
+  drawing, and the core_ptat row still reads 1.016, 1.024 and 1.034 on the extracted core. Only the schematic count
+  test failed, because it still expected 64 Q2, 105 dummies and 4 P1 units. It now expects 256, 107 and 16. The
+  planted centroid fault now moves the Q2 centroid 0.5 um instead of 1.7 um, because one unit is 1/256 of the
+  group. That is still five times the 0.1 um tolerance.
 
 Error amplifier and start-up
 ----------------------------

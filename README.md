@@ -18,14 +18,14 @@ CMOS" (IEEE Electron Device Letters, vol. 36, no. 11, November 2015), sections I
        │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► trim: Rf + 128-tap rppd string + tap mux ─► buffer ─► vptat
        │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated, port qd) ────────────────────► buffer ─► vb
        │    │   └── vr ◄── rptat ◄── ve ── Q1 (256 x Nx=2), diode ◄┘ │
-       │    └────── va ◄──────────────────── Q2 (64 x Nx=1), diode ◄─┘
+       │    └────── va ◄─────────────────── Q2 (256 x Nx=1), diode ◄─┘
  vss ──┴───────────────────────────────────────────────────────────────────────────────
  trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
 ```
 
-The core (Q1, Q2, Q3, Qd, their cascoded PMOS mirror with an off row at each end of its matched block, and 105 Nx=2
+The core (Q1, Q2, Q3, Qd, their cascoded PMOS mirror with an off row at each end of its matched block, and 107 Nx=2
 dummies) is drawn common-centroid in KLayout Python from the kit's PCells (`layout/core.py`, `make layout`),
-270 x 155 um, and every row of the specification runs on its extracted netlist. The other blocks are schematics
+270 x 200 um, and every row of the specification runs on its extracted netlist. The other blocks are schematics
 with junction areas and estimated wire loads.
 
 ![drawn core](doc/core_layout.png)
