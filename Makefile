@@ -38,7 +38,7 @@ crossings: cells layout
 	$(PYTHON) -m tsense.crossings $(CORES)
 
 # Once, outside CI: the trim bench at the two crossings of the passives against the HBT on the extracted core, at
-# nominal matching and over 50 mismatch samples of another draw than the sign-off's, with the margin before trim.
+# nominal matching and over 100 mismatch samples of another draw than the sign-off's, with the margin before trim.
 # Writes the tables of doc/trim_seeds.rst.
 trim-seeds: cells layout
 	$(PYTHON) -m tsense.seeds $(CORES)

@@ -38,7 +38,10 @@ vhold_pmos drive_pmos 0 pwl(0 0 {tramp} {vdd} {thold} {vdd} {thold + 10u} 0 {tre
 rhold_pmos drive_pmos gate_pmos 10k
 xclamp_pg xdut.pg gate_pmos vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-.tran 0.2u {tstop} 0 0.5u
+* The 0.25 us step limit resolves the trim decoder's wake-up near 0.67 V of a 1 ms ramp, when the mux nodes that
+* floated up to about 0.53 V discharge into the string. On 0.5 us steps no step after it converged at fast_hot and
+* -20 C, and a node shunt in the transient moved the stall without curing it.
+.tran 0.2u {tstop} 0 0.25u
 .control
 save v(xdut.vr) v(xdut.ve) ramp_end hold_start release_start die supply
 run

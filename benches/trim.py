@@ -115,8 +115,9 @@ def walk_codes(folder, vdd, coefficients, codes, name, header=None):
 
     Each run of the walk is one DC sweep, whose first point starts from scratch (about 1200 Newton iterations with
     gmin stepping, 11 s at tt). Each later point starts from the one before, one pin and at most SWING codes away,
-    and takes some 25 iterations. Longer steps are left out, since they can fall back to gmin stepping or stall in
-    ngspice's transient operating point."""
+    and takes some 25 iterations. A step across code 0 changes several pins at once but moves the tap by a few
+    codes. Longer steps are left out, since they can fall back to gmin stepping or stall in ngspice's transient
+    operating point, and a new run starts instead."""
     runs = walk(codes)
     path = [code for run in runs for code in run]
     control, first = [f"option temp={TRIM_CELSIUS}"], 0

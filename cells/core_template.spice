@@ -3,8 +3,8 @@
 * MIRROR
 * P2 and P4 are four units of w=2u l=32u each at about 0.7 V overdrive, which holds I(P4)/I(P2) to about 0.13 %
 * sigma. P1 is sixteen such units, so Q2 runs at four times Ipt and can be 256 instances at the same unit
-* current, which cuts Q2's share of the area-ratio mismatch by half. Pd, P3 and P5 have the same W/L in less area because
-* their own mismatch hardly reaches a reading.
+* current, which halves Q2's share of the area-ratio mismatch. Pd, P3 and P5 have the same W/L in less area
+* because their own mismatch hardly reaches a reading.
 xp1_1 s1 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp1_2 s1 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp1_3 s1 pg vdd vdd sg13_hv_pmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -22,12 +22,12 @@ Block diagram
          │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
          │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► Rf + 128-tap string + tap mux ─► buffer ─► vptat
          │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated) ───────────────────► buffer ─► vb
-         │    │   └── vr ◄── Rpt ◄── ve ── Q1 (64 x Nx=8), diode ◄┘  │
-         │    └────── va ◄──────────────── Q2 (64 x Nx=1), diode ◄───┘
+         │    │   └── vr ◄── Rpt ◄── ve ── Q1 (256 x Nx=2), diode ◄┘ │
+         │    └────── va ◄─────────────── Q2 (256 x Nx=1), diode ◄───┘
    vss ──┴────────────────────────────────────────────────────────────────────────────────
    trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
 
-The core (Q1, Q2, Q3, Qd and the cascoded PMOS mirror) is drawn common-centroid, 233 x 141 um
+The core (Q1, Q2, Q3, Qd and the cascoded PMOS mirror) is drawn common-centroid, 270 x 200 um
 (``doc/core_layout.png``).
 
 Pins

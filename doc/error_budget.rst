@@ -548,7 +548,8 @@ unit current (0.5 uA for P1 and P2) to the 32.3 uA measured at tt. The added are
 the HBTs (7.11 um rows, 6.3 um an Nx=1 instance and 1.85 um more an emitter) and the mirror rows (3.0 um x 32.68 um),
 and W x L of the devices for the resistors, the OTA and the buffers. They leave out wiring, rings and the wider
 cascodes that the doubled legs need. Q1's Vbe change is the model's ve against the as-built card at 27 C. Both
-tables are from one run of ``make sizes`` on this branch, which took 3.1 minutes on two cores.
+tables are from one run of ``make sizes`` on the core before option d3 was built (Q2 as 64 units, P1 as four), with
+the cards of that core, and took 3.1 minutes on two cores. ``make sizes`` refuses to run on another core.
 
 .. SIZING TABLE FROM THE RUN
 
@@ -856,10 +857,9 @@ of the kit's HBT beyond IS, and the gradients of a larger array. A sigma from 10
 2.2%, about 0.1 C of the reach, and each option draws its own stream, so options closer than 0.1 C are not told
 apart. Option d4 at the ss crossing below d3 is such a case.
 
-We would build option d3. It meets the target at both crossings with 0.27 C to spare, adds 6.0 uA (38.3 uA at tt
-against the 45 uA limit), 192 Nx=1 instances and twelve P1 rows, and keeps Q1, Rpt, the trim string and the OTA
-as built. With 256 instances each, Q1 and Q2 can be interleaved one for one in the array. Its costs outside the
-model are a P1 cascode four times as wide and an extracted core of 669 npn13G2 against 477, which lengthens every
+Option d3 is built. It met the target at both crossings with 0.27 C to spare on this study, adds 6.0 uA (38.3 uA
+at tt against the 45 uA limit), 192 Nx=1 instances and twelve P1 rows, and keeps Q1, Rpt, the trim string and the
+OTA as built. Its costs outside the model are four P1 cascodes in place of one and an extracted core of 669 npn13G2 against 477, which lengthens every
 sign-off run of the core. Option d4 costs 64 fewer instances and 2 uA less and still meets the target, but by
 0.14 C, within twice the sampling noise. Options d2 and d5 meet it with the least added current and HBT area. Option
 d2 needs the larger OTA that stalled the Gray-order code sweep at the ss crossing. Option d5 doubles the mirror's

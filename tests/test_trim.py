@@ -84,13 +84,18 @@ def test_predict_bad_input(readings):
         trim.predict(readings)
 
 
-def test_walk_changes_one_pin_a_step():
+def test_walk_steps_stay_within_the_swing():
     runs = trim.walk([0, -9, -8, -7, -6, -5])
     assert runs[0][0] == 0 and {code for run in runs for code in run} >= {-9, -8, -7, -6, -5}
     for run in runs:
         for before, after in zip(run, run[1:]):
-            assert sum(a != b for a, b in zip(trim.pins(before), trim.pins(after))) == 1
             assert abs(after - before) <= trim.SWING
+
+
+def test_walk_changes_one_pin_a_step_where_it_can():
+    for run in trim.walk([0, 1, 2, 3, 4]):
+        for before, after in zip(run, run[1:]):
+            assert sum(a != b for a, b in zip(trim.pins(before), trim.pins(after))) == 1
 
 
 def test_walk_follows_gray_order_whatever_the_order_given():
@@ -99,9 +104,14 @@ def test_walk_follows_gray_order_whatever_the_order_given():
     assert trim.walk([5]) == [[5]]
 
 
+def test_walk_crosses_code_zero_in_one_step():
+    assert trim.walk([0, -2, -1, 1, 2]) == [[0, 1, 3, 2, -2, -1]]
+    assert trim.walk([2, 1, -1, 0, -2]) == [[0, 1, 3, 2, -2, -1]]
+
+
 def test_walk_starts_again_past_a_long_step():
-    assert trim.walk([0, -2, -1, 1, 2]) == [[0, 1, 3, 2], [-2, -1]]
-    assert trim.walk([2, 1, -1, 0, -2]) == [[0, 1, 3, 2], [-2, -1]]
+    assert trim.walk([0, 30, -34]) == [[0], [30], [-34]]
+    assert trim.walk([-34, 30, 0]) == [[0], [30], [-34]]
 
 
 @pytest.mark.parametrize("codes", [[], [0, 64], [-65]])

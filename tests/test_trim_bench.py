@@ -212,17 +212,17 @@ def test_path_readings_from_a_later_step(tmp_path):
 
 def test_walk_codes_join_the_runs(monkeypatch, tmp_path):
     def run(deck, folder, name):
-        assert "dc vstep 0 3 1" in deck and "dc vstep 4 5 1" in deck
-        path_table(folder / f"{name}_0.txt", [0, 1, 3, 2])
+        assert "dc vstep 0 1 1" in deck and "dc vstep 2 3 1" in deck
+        path_table(folder / f"{name}_0.txt", [0, 1])
         path = folder / f"{name}_1.txt"
-        path_table(path, [-2, -1])
-        path.write_text(path.read_text().replace("\n0 ", "\n4 ").replace("\n1 ", "\n5 "))
+        path_table(path, [30, 31])
+        path.write_text(path.read_text().replace("\n0 ", "\n2 ").replace("\n1 ", "\n3 "))
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(testbench, "header_lines", lambda: [])
     monkeypatch.setattr(testbench, "top_cell", lambda: "")
-    readings = trim.walk_codes(tmp_path, 3.3, LINEAR, [0, -2, -1, 1, 2], "window0")
-    assert readings == pytest.approx({0: 27.0, -2: 26.8, -1: 26.9, 1: 27.1, 2: 27.2}, abs=1e-6)
+    readings = trim.walk_codes(tmp_path, 3.3, LINEAR, [31, 0, 30, 1], "window0")
+    assert readings == pytest.approx({0: 27.0, 1: 27.1, 30: 30.0, 31: 30.1}, abs=1e-6)
 
 
 def test_path_table_of_another_length_fails(tmp_path):

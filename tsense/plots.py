@@ -306,7 +306,7 @@ def plot_layout(picture, path):
     band = 46
     drawing = Figure(figsize=(width / 100, (height + band) / 100), dpi=100)
     drawing.figimage(image, xo=0, yo=0)
-    titled(drawing, "The drawn core, 233 x 141 um, as make layout-png renders it",
+    titled(drawing, "The drawn core, 270 x 200 um, as make layout-png renders it",
            "Q1, Q2, Q3 and Qd common-centroid with Nx=2 dummies, and the cascoded PMOS mirror; KLayout with the "
            "PDK's layer colours", layout=False)
     save(drawing, path)

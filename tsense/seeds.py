@@ -10,7 +10,7 @@ from .spice import ROOT, SpiceError
 CORNERS = ["ss_hbt_bcs_cold", "ff_hbt_wcs_hot"]
 SAMPLE_CONFIG = "benches/crossings.toml"
 NOMINAL_CONFIG = "signoff/crossed.toml"
-SAMPLES = 50
+SAMPLES = 100
 SEED = 2
 ROWS = {"trimmed_error": "after", "untrimmed_error": "before", "untrimmed_error_stretch": "before"}
 OUT = "build/signoff/seeds"

@@ -71,9 +71,10 @@ def predict(readings, target=TRIM_CELSIUS):
 
 
 def walk(codes):
-    """Every code given, in reflected Gray order, as runs of codes in which each step changes one pin and moves the
-    tap by SWING codes at most. Each step takes the pin that leaves the code nearest the next one asked for. Where
-    the way to the next code holds a longer step, a new run starts at that code."""
+    """Every code given, in reflected Gray order, as runs of codes in which each step moves the tap by SWING codes
+    at most. Each step changes one pin, taking the pin that leaves the code nearest the next one asked for. Where
+    that way holds a longer step, the next code is reached in one step of several pins if it lies within SWING
+    codes (across code 0, say), and otherwise a new run starts at it."""
     if not codes:
         raise ReadingError("no codes to walk through")
     for code in codes:
@@ -90,6 +91,8 @@ def walk(codes):
             way.append(code_of_pins(levels))
         if all(abs(after - before) <= SWING for before, after in zip([runs[-1][-1], *way], way)):
             runs[-1] += way
+        elif abs(code - runs[-1][-1]) <= SWING:
+            runs[-1].append(code)
         else:
             runs.append([code])
     return runs

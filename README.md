@@ -166,7 +166,7 @@ These targets run outside CI and write the records named beside them:
 | Target | Record |
 |---|---|
 | `make crossings` | doc/crossings.rst, the shortest bench of each block at ten crossings of process, passives, supply and temperature |
-| `make trim-seeds` | doc/trim_seeds.rst, the trim bench at the two crossed corners at nominal matching and over 50 mismatch samples of another draw than the sign-off's, with the margin before trim |
+| `make trim-seeds` | doc/trim_seeds.rst, the trim bench at the two crossed corners at nominal matching and over 100 mismatch samples of another draw than the sign-off's, with the margin before trim |
 | `make qd-sweep` | Icd/Ipt and VB against the sizes of Qd and Q3 at the HBT corners (printed) |
 | `make fit` | tsense/coefficients.spice, the conversion refitted on the typical sweep of the extracted core |
 | `make model-samples` | doc/model_samples.rst, the model bench at the three corners and the two crossed corners, then the model over 1000 mismatch samples a corner, with the margin before trim |
