@@ -9,6 +9,9 @@
 .include reading.spice
 .param vdd=3.3
 .option method=gear reltol=1e-4
+* Sparse 1.3 takes its pivot order from the first time point, with the supply at 0 V and every device off, and on
+* the core of 669 npn13G2 that order made a slow_cold run at 85 C take over 12 minutes against 45 s with KLU.
+.option klu
 * With the default chgtol of 10 fC the step control stalled in an npn13G2 2 to 4 us into a 10 us ramp (timestep
 * too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through.
 .option chgtol=1e-16

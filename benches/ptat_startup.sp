@@ -8,6 +8,9 @@
 .include tsense_bench.spice
 .param vdd=3.3
 .option method=gear reltol=1e-4
+* Sparse 1.3 takes its pivot order from the first time point, with the supply at 0 V and every device off, and on
+* the core of 669 npn13G2 that order made a slow_cold run at 85 C take over 12 minutes against 45 s with KLU.
+.option klu
 * With the default chgtol of 10 fC the step control stalled in an npn13G2 2 to 4 us into a 10 us ramp (timestep
 * too small); a tighter abstol or vntol alone did not help, chgtol=0.1 aF let every ramp through. On the present
 * core and buffers that stall came back at tt and -20 C, and chgtol=0.01 aF clears it.
@@ -66,8 +69,10 @@ alter vhold_pmos dc = $&supply_final
 alter vhold_nmos dc = 0
 * Without a 1 TOhm shunt on every node this point failed gmin and source stepping at fast_hot and -20 C, and its
 * transient operating point ran past 12 minutes. The shunt moves the PTAT voltage by 0.02% there, inside the 0.1%
-* that the end values must meet. In the transient above it brought back a stall at 0.67 V of the 1 ms ramp.
+* that the end values must meet. In the transient above it brought back a stall at 0.67 V of the 1 ms ramp. The
+* point also goes back to Sparse, with which it converges, where KLU failed it at fast_hot and -20 C.
 option rshunt=1e12
+option sparse
 op
 let dc_ptat_op = v(xdut.vr) - v(xdut.ve)
 set dc_point = $curplot

@@ -58,6 +58,21 @@ Margin before trim
   figures. The systematic shifts stay: they come from VB's shift with the HBT corner and with Ipt through the corner
   of Rpt, and a smaller Qd trades one for the other. The supply current stays at 32.3 uA at tt. The margin that
   results is not yet recorded on the model or on transistors (signoff/pending).
+- **The split Q1 left the margin short.** With Q1 as 256 Nx=2 units and Q2 as 64, ``make model-samples`` gave
+  +1.488 + 4 x 1.377 = +7.00 C at ss_hbt_bcs_cold and -1.730 - 4 x 1.325 = -7.03 C at ff_hbt_wcs_hot, against a
+  target of 6.3 C that leaves room for the uncertainty of a 100-seed sigma. Cause: Q2's 64 units carried 80% of the
+  variance of the area ratio (1.40%), and the kit draws each instance's area with 10% whatever its Nx. We weighed
+  ten options on the model at both crossings (``make sizes``, doc/error_budget.rst). Three attempts short of the
+  target: Q1 as 256 Nx=4 with Q2 as 128 at twice Ipt (6.36 C), Q1 as 128 Nx=8 with Q2 as 128 (6.94 C, and Q1's Vbe
+  18 mV lower), and the OTA, mirror, buffers and rppd units enlarged with the HBTs as built (6.55 C). Fix: Q2 as
+  256 Nx=1 units at four times Ipt, fed by a P1 of sixteen mirror units with four cascodes, so that each Q2 unit
+  keeps its current and the density ratio stays 8 (option d3, 6.03 C and 6.01 C on that study). Q1, Rpt, P2 to P5,
+  the OTA and the trim string stay. It adds 6.0 uA (38.3 uA at tt, idd bench on the schematic), 192 npn13G2 and
+  twelve mirror rows, and the drawn core grows from 270 x 155 um to 270 x 200 um. On the schematic the core loop
+  keeps 56.8 deg at fast_hot (58.7 before), and the trim bench gives the same codes and errors at tt, slow_cold and
+  fast_hot to 1e-5 C, since every current density is kept. ``make model-samples`` on the
+  extracted core as built gives +1.488 + 4 x 1.135 = +6.03 C at ss_hbt_bcs_cold and -1.730 - 4 x 1.070 = -6.01 C at
+  ff_hbt_wcs_hot (doc/model_samples.rst, model, before trim), within the 6.3 C target.
 
 Drawn core
 ----------
@@ -269,6 +284,12 @@ Benches
 
   The printed figures agree with the old bench at tt, slow_cold and fast_hot within 0.0002 C, with the same trim
   codes. untrimmed_error_c moved by that much because the old bench echoed six digits of each voltage.
+- **A walk's second run failed its fresh operating point.** On the redrawn core the model bench, which reads code 0
+  alone first, walked the window at tt as two runs, [1, 3, 2] and [-2, -1], since no one-pin way crosses code 0
+  within 8 codes. The fresh point at code -2 failed gmin and source stepping and the transient operating point, and
+  the window was read again from the Gray-order sweep of all codes (about 4 minutes; fast_hot did the same). Fix: a
+  step across code 0 changes every pin that differs at once when it moves the tap by 8 codes or fewer. The same
+  window then took one run of 20 s, with the step from 2 to -2 converging from the point before.
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.
@@ -327,6 +348,15 @@ Benches
   by trial, so a change of the trim, the buffers or the deck can bring the stall back. In ptat_startup.sp the same
   shunt brought it back (187.841 us), so that deck keeps its transient unshunted. vce_max_v is now printed only with
   settle_us, under the same running check.
+- **The redrawn core brought the stall back in ptat_startup, and Sparse slowed every power-up.** With Q2 as 256
+  units, ptat_startup at fast_hot, -20 C and the 1 ms ramp stopped at 187.3 us, at the same wake-up of the trim
+  decoder. A 0.25 us step limit let it through (settle 50.6 us), and chgtol=1e-16 did not. The same core made the
+  Sparse 1.3 runs very slow, since that solver takes its pivot order from the first time point with every device
+  off: the start-up bench at slow_cold and 85 C ran past 12 minutes where KLU took 45 s with the same figures
+  (settle 57.86 us, vce_max 0.552 V). Fix: the power-up decks (startup, ptat_startup, idd) run on KLU, ptat_startup
+  on a 0.25 us step limit, and ptat_startup's DC point goes back to Sparse with its node shunt, because with KLU it
+  failed gmin and source stepping at fast_hot and -20 C. All 12 start-up runs and all 12 ptat_startup runs then
+  give figures (signoff sim at tt, slow_cold and fast_hot on the extracted core).
 - **ptat_startup judged settling against its own end values.** Both cases were checked only to end within 10% of
   (kT/q) ln 8, so a slowly creeping end state would read as settled. Fix: an operating point at the final supply
   with both hold sources at their final levels (vhold_pmos has no DC value of its own, and left alone the clamp

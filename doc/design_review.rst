@@ -293,3 +293,76 @@ Review of the work plan for margin, the model and the drawn IP
      - Q1 keeps its 512 emitters and its current as 256 instances of Nx=2, and the card's IS is linear in Nx, so
        its Vbe does not move
      - ``make vbe-range`` (doc/vbe_range.rst)
+
+Review of the first landing of the margin work
+----------------------------------------------
+
+A whole CI run on a fresh clone was read with the netlists, the power-up, start-up and sampling decks, the design
+notes, the review table, signoff/pending and the crossed configuration, and a review of the repair plan added
+findings 55 to 57.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The built sizes do not reach the margin target before trim: nominal plus four sigma of the model's 1000
+       samples is +7.00 C at the ss crossing and -7.03 C at the ff crossing, Q2's 64 units carrying 80% of the
+       variance of the area ratio
+     - serious
+     - options weighed on the model at both crossings (doc/error_budget.rst, Sizing for the margin before trim);
+       Q2 is now 256 Nx=1 units at four times Ipt through a P1 of sixteen units, which halves Q2's term at the
+       same unit current and keeps Q1's Vbe, for 38.3 uA at tt; the core is redrawn for it
+     - ``make model-samples`` on the extracted core as built: +1.488 + 4 x 1.135 = +6.03 C and -1.730 - 4 x 1.070
+       = -6.01 C (doc/model_samples.rst); the 100-seed trim record at both crossings (doc/trim_seeds.rst)
+   * - A binding row has no figure: startup at fast_hot, -20 C and the 1 ms ramp stops with "timestep too small"
+       at 0.67 V of supply, and vce_max is printed for a run that never started
+     - serious
+     - the state at the stall was traced: every device off, and the trim decoder waking, whose mux nodes,
+       lifted to about 0.53 V while floating, discharge within one 0.5 us step; no fold of the running branch
+       above it; ``rshunt=1e12`` in startup.sp lets all 12 runs through (design notes, Benches); vce_max_v is
+       printed only with settle_us
+     - the startup bench at all 12 corners, ramps and temperatures in the whole CI run
+   * - sampling.sp writes both outputs' settle times to one variable, so a failed vptat measure leaves vb's figure
+       printed a second time
+     - minor
+     - none needed, since the sign-off refuses a run whose failed measure feeds another figure; no copy with the
+       switch held open was run in this work
+     - the sampling bench in signoff/tsense.toml and signoff/crossed.toml
+   * - ptat_startup.sp judges settling against its end values, checked only to lie within 10% of (kT/q) ln 8
+     - minor
+     - an operating point at the final supply with both hold sources at their final levels; both end values must
+       lie within 0.1% of it (they lie within 2e-7); the point takes a node shunt for itself alone, without
+       which it failed at fast_hot and -20 C
+     - the ptat_startup bench at all 12 runs; the start-up kick fault (release end value -99.98% from the point)
+   * - The buffer's comments do not follow from the kit's mismatch figures (mirror 0.31 mV against 0.50 mV), and
+       the slew margin at slow_cold is not stated
+     - minor
+     - comments give 0.47 mV for the pair and 0.50 mV for the mirror from the kit's figure, 0.69 mV predicted
+       against 0.54 mV measured, and about 0.70 V/us of slew at slow_cold; signoff/crossed.toml runs the
+       sampling row at both crossings (1.35 us at ss_hbt_bcs_cold)
+     - the sampling row in signoff/crossed.toml
+   * - The pending list is not all true: the stretch row is met in that run (2.63 C) while its line says missed
+     - minor
+     - signoff/pending holds only what is unmet, each line with its present figure
+     - CI prints signoff/pending after the verdicts
+   * - A model target at 6.7 C leaves the 100-seed confirmation to chance, since a sigma from 100 seeds is
+       uncertain by about 7%
+     - serious
+     - the model's target is 6.3 C at both crossings, and the transistor confirmation runs 100 seeds a crossing
+     - ``make model-samples`` (1000 samples a corner) and ``make trim-seeds`` (100 seeds a crossed corner)
+   * - The CI time was measured without the stalled run's full length
+     - serious
+     - the whole run was timed again on the final design, with the trim bench cut to one fresh operating point
+       and walks between codes (design notes, Benches)
+     - the whole CI run on a fresh clone; its time stands in the README
+   * - "No fewer temperatures than the specification asks" allows three points, while the trimmed error peaks
+       between coarse points
+     - serious
+     - no temperature sweep is coarser than 5 C: the trim bench keeps its 5 C sweeps and the model bench its 1 C
+       sweeps
+     - benches/trim.py (TEMPERATURE_SWEEPS) and benches/model.py (SWEEPS)
+

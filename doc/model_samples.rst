@@ -7,7 +7,7 @@ bench on the extracted core (unit runs of each HBT group and resistor, and the g
 The samples draw every device as the kit does:
 
 - every npn13G2 instance's emitter area with 10% sigma (the kit's ``qarea``), so each HBT group's area error is
-  the mean of its own instances (256 for Q1, 64 for Q2, 4 for Q3, 48 for Qd);
+  the mean of its own instances (256 for Q1, 256 for Q2, 4 for Q3, 48 for Qd);
 - every rhigh and rppd unit of Rpt and of the ten Rf groups, and the 64 string units below the nominal tap, each
   with the relative sigma of 200 copies of that unit run in the kit's mismatch models at the corner;
 - every mirror unit of P1, P2, P3 and P4 with the current sigma of 200 copies at its own gate voltage and Vsd;
@@ -39,108 +39,108 @@ and the stretch row missed by 16 of 200 samples.
    * - trimmed_error
      - tt
      - 1000
-     - 0.163
-     - 0.096
-     - 0.557
+     - 0.160
+     - 0.092
+     - 0.529
      - 100.0%
    * - untrimmed_error
      - tt
      - 1000
-     - -0.022
-     - 1.360
-     - 4.732
+     - -0.058
+     - 1.112
+     - 4.136
      - 100.0%
    * - untrimmed_error_stretch
      - tt
      - 1000
-     - 1.159
-     - 0.838
-     - 4.936
-     - 95.8%
+     - 0.966
+     - 0.690
+     - 4.145
+     - 98.4%
    * - trimmed_error
      - slow_cold
      - 1000
-     - 0.323
-     - 0.142
-     - 0.892
+     - 0.314
+     - 0.140
+     - 0.906
      - 100.0%
    * - untrimmed_error
      - slow_cold
      - 1000
-     - -0.379
-     - 1.380
-     - 5.126
+     - -0.355
+     - 1.074
+     - -3.539
      - 100.0%
    * - untrimmed_error_stretch
      - slow_cold
      - 1000
-     - 1.344
-     - 0.852
-     - 5.293
-     - 95.0%
+     - 1.109
+     - 0.671
+     - 3.985
+     - 98.9%
    * - trimmed_error
      - fast_hot
      - 1000
-     - 0.371
-     - 0.155
-     - 0.914
+     - 0.377
+     - 0.147
+     - 0.881
      - 100.0%
    * - untrimmed_error
      - fast_hot
      - 1000
-     - 0.236
-     - 1.335
-     - 4.989
+     - 0.148
+     - 1.111
+     - -3.932
      - 100.0%
    * - untrimmed_error_stretch
      - fast_hot
      - 1000
-     - 1.345
-     - 0.801
+     - 1.167
+     - 0.670
+     - 3.955
+     - 98.3%
+   * - trimmed_error
+     - ss_hbt_bcs_cold
+     - 1000
+     - 0.420
+     - 0.161
+     - 0.951
+     - 100.0%
+   * - untrimmed_error
+     - ss_hbt_bcs_cold
+     - 1000
+     - 1.496
+     - 1.135
+     - 4.924
+     - 100.0%
+   * - untrimmed_error_stretch
+     - ss_hbt_bcs_cold
+     - 1000
+     - 1.994
+     - 0.945
      - 5.232
-     - 95.7%
-   * - trimmed_error
-     - ss_hbt_bcs_cold
-     - 1000
-     - 0.414
-     - 0.159
-     - 0.846
-     - 100.0%
-   * - untrimmed_error
-     - ss_hbt_bcs_cold
-     - 1000
-     - 1.533
-     - 1.377
-     - 5.780
-     - 100.0%
-   * - untrimmed_error_stretch
-     - ss_hbt_bcs_cold
-     - 1000
-     - 2.093
-     - 1.116
-     - 5.794
-     - 77.8%
+     - 84.0%
    * - trimmed_error
      - ff_hbt_wcs_hot
      - 1000
      - 0.474
-     - 0.147
-     - 0.912
+     - 0.140
+     - 0.928
      - 100.0%
    * - untrimmed_error
      - ff_hbt_wcs_hot
      - 1000
-     - -1.747
-     - 1.325
-     - -6.057
+     - -1.712
+     - 1.070
+     - -5.058
      - 100.0%
    * - untrimmed_error_stretch
      - ff_hbt_wcs_hot
      - 1000
-     - 2.329
-     - 1.099
-     - 6.401
-     - 72.5%
+     - 2.225
+     - 0.937
+     - 5.387
+     - 79.6%
 
 .. list-table::
    :header-rows: 1
@@ -151,23 +151,23 @@ and the stretch row missed by 16 of 200 samples.
      - Nominal plus 4 sigma (C)
    * - tt
      - -0.034
-     - 1.360
-     - 5.47
+     - 1.112
+     - 4.48
    * - slow_cold
      - -0.397
-     - 1.380
-     - 5.92
+     - 1.074
+     - 4.69
    * - fast_hot
      - +0.173
-     - 1.335
-     - 5.51
+     - 1.111
+     - 4.62
    * - ss_hbt_bcs_cold
      - +1.488
-     - 1.377
-     - 7.00
+     - 1.135
+     - 6.03
    * - ff_hbt_wcs_hot
      - -1.730
-     - 1.325
-     - 7.03
+     - 1.070
+     - 6.01
 
 .. END OF TABLE
