@@ -20,7 +20,9 @@
 .param trelease={thold + 50u}
 .param tstop={trelease + 150u}
 
-vsupply supply 0 pwl(0 0 {tramp} {vdd})
+* Each source's dc value is its final level, which the operating point of the DC reference takes; the transient
+* follows the pwl from 0 V.
+vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 btramp ramp_end 0 v = {tramp}
 bhold hold_start 0 v = {thold}
 brelease release_start 0 v = {trelease}
@@ -33,11 +35,11 @@ bdie die 0 v = temper
 * pg is clamped as well because pc, still creeping up after a hold on ng alone, lifts ng through the Miller
 * capacitor. va is clamped because the sense leg arms the kick only 100 to 170 mV below the running va, and the
 * Q2 diode alone left the kick half armed after a 30 to 50 us hold at slow_cold and -20 C.
-vhold_nmos drive_nmos 0 pwl(0 0 {thold} 0 {thold + 10u} {vdd} {trelease} {vdd} {trelease + 10u} 0)
+vhold_nmos drive_nmos 0 dc 0 pwl(0 0 {thold} 0 {thold + 10u} {vdd} {trelease} {vdd} {trelease + 10u} 0)
 rhold_nmos drive_nmos gate_nmos 10k
 xclamp_ng xdut.ng gate_nmos 0 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclamp_va xdut.va gate_nmos 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-vhold_pmos drive_pmos 0 pwl(0 0 {tramp} {vdd} {thold} {vdd} {thold + 10u} 0 {trelease} 0 {trelease + 10u} {vdd})
+vhold_pmos drive_pmos 0 dc {vdd} pwl(0 0 {tramp} {vdd} {thold} {vdd} {thold + 10u} 0 {trelease} 0 {trelease + 10u} {vdd})
 rhold_pmos drive_pmos gate_pmos 10k
 xclamp_pg xdut.pg gate_pmos vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -46,7 +48,19 @@ xclamp_pg xdut.pg gate_pmos vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=
 * -20 C, and a node shunt in the transient moved the stall without curing it.
 .tran 0.2u {tstop} 0 0.25u
 .control
+* DC REFERENCE
+* An operating point at the final supply with both hold sources at their final levels, the clamps off, taken before
+* the transient from the sources' dc values. The trim mux's unselected nodes hang between off pass transistors, so
+* gmin stepping decides this point. Sparse 1.3 found it at all six corner temperatures (20 to 40 s); KLU failed it
+* at slow_cold and 85 C, and a 1 TOhm shunt on every node failed it at fast_hot and -20 C and found the off state
+* at slow_cold and -20 C. Taken after the transient, with the shunt and Sparse, it ran past 9 minutes at slow_cold
+* and 85 C. The transient goes back to KLU.
 save v(xdut.vr) v(xdut.ve) ramp_end hold_start release_start die supply
+option sparse
+op
+let dc_ptat_op = v(xdut.vr) - v(xdut.ve)
+set dc_point = $curplot
+option klu
 run
 set power_up = $curplot
 
@@ -60,23 +74,6 @@ meas tran ramp_final find ptat at=$&hold_time
 meas tran held find ptat at=$&release_time
 let release_final = ptat[length(ptat) - 1]
 
-* DC REFERENCE
-* An operating point at the final supply with both hold sources at their final levels, the clamps off. The pwl of
-* vhold_pmos starts at 0 V, which an operating point left alone would take, clamping pg to vdd with the core off.
-let supply_final = v(supply)[length(v(supply)) - 1]
-alter vsupply dc = $&supply_final
-alter vhold_pmos dc = $&supply_final
-alter vhold_nmos dc = 0
-* Without a 1 TOhm shunt on every node this point failed gmin and source stepping at fast_hot and -20 C, and its
-* transient operating point ran past 12 minutes. The shunt moves the PTAT voltage by 0.02% there, inside the 0.1%
-* that the end values must meet. In the transient above it brought back a stall at 0.67 V of the 1 ms ramp. The
-* point also goes back to Sparse, with which it converges, where KLU failed it at fast_hot and -20 C.
-option rshunt=1e12
-option sparse
-op
-let dc_ptat_op = v(xdut.vr) - v(xdut.ve)
-set dc_point = $curplot
-setplot $power_up
 let dc_ptat = {$dc_point}.dc_ptat_op
 let dc_ptat_ratio = dc_ptat / ideal
 echo dc_ptat_ratio = $&dc_ptat_ratio

@@ -190,6 +190,11 @@ def temperature_sweep(folder, vdd, coefficients, code, name):
             note(f"{error}; the {name} sweep again from the other end")
 
 
+def sweep_name(code):
+    """The sweep that holds the readings at a trimmed code: the nominal sweep itself at code 0."""
+    return "trimmed" if code != 0 else "nominal"
+
+
 def figures(folder, coefficients, readings, code, trimmed="trimmed"):
     return {
         "trim_code": code,
@@ -212,11 +217,9 @@ def main():
 
     # TRIMMED SWEEP
     # At code 0 it would repeat the nominal sweep point for point
-    trimmed = "nominal"
     if code != 0:
         temperature_sweep(folder, vdd, coefficients, code, "trimmed")
-        trimmed = "trimmed"
-    result = figures(folder, coefficients, readings, code, trimmed)
+    result = figures(folder, coefficients, readings, code, sweep_name(code))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -359,12 +359,25 @@ Benches
   give figures (signoff sim at tt, slow_cold and fast_hot on the extracted core).
 - **ptat_startup judged settling against its own end values.** Both cases were checked only to end within 10% of
   (kT/q) ln 8, so a slowly creeping end state would read as settled. Fix: an operating point at the final supply
-  with both hold sources at their final levels (vhold_pmos has no DC value of its own, and left alone the clamp
+  with both hold sources at their final levels (vhold_pmos had no DC value of its own, and left alone the clamp
   would hold pg at vdd with the core off). Both end values must lie within 0.1% of it. At fast_hot and -20 C that
   point failed gmin and source stepping, and its transient operating point ran past 12 minutes. With
   ``option rshunt=1e12`` set for the point alone it converges in about 11 s, and the shunt moves the PTAT voltage
   there by 0.02%. The start-up kick fault still leaves the core off after the release (release end value -99.98%
   from the point at tt and -20 C), so it gives no figure.
+- **ptat_startup's DC point, taken after the transient, hung at slow_cold and 85 C.** With the node shunt and
+  Sparse the point after the transient was still in dynamic gmin stepping after 9 minutes at slow_cold and 85 C
+  (both ramps), where the other ten runs gave figures. Taken alone, from a fresh start, the same point converged in
+  8 to 16 s on either solver. Cause: the unselected nodes of the trim mux hang between off pass transistors, so
+  the first Newton step of every one of these points meets a singular matrix (a PSP internal source node, an
+  rhigh internal node) and gmin stepping decides the point; which solver and which shunt carry it through changes
+  from one corner temperature to the next. A trial of the fresh point at all six corner temperatures (op alone,
+  each source at its final dc value): Sparse converged at all six (20 to 86 s on a loaded machine); KLU failed at
+  slow_cold and 85 C; KLU with the 1 TOhm shunt failed at fast_hot and -20 C and at tt and 85 C, and found the
+  off state at slow_cold and -20 C; a .nodeset of the loop's nodes failed at tt and 85 C. Fix: each source of
+  the deck carries its final level as its dc value, the point is taken before the transient on Sparse with no
+  shunt, and the transient goes back to KLU. The end values then lie within 1e-7 of the point, where the shunt
+  had put them 1e-4 to 2e-4 away.
 
 - **The model's unit run drove Q1's new units at four times their current.** The unit drives were scaled by the
   emitter count (512 for 64 Nx=8 and for 256 Nx=2 alike), so each Nx=2 unit of Q1 ran at 15 to 60 nA against its

@@ -85,6 +85,21 @@ def test_trim_runs_by_corner_and_sample(tmp_path):
     assert runs[("fast_hot", 12)][0] == 5
 
 
+def test_run_at_code_0_takes_its_trimmed_readings_from_the_nominal_sweep(tmp_path):
+    folder = run_folder(tmp_path, "tt", 0)
+    (folder / "trimmed.txt").unlink()
+    code, untrimmed, trimmed = plots.trim_runs(tmp_path, LINEAR)[("tt", 0)]
+    assert code == 0
+    assert trimmed[1] == pytest.approx([3.0, 1.1, 1.0], abs=1e-6)
+    assert untrimmed[1] == pytest.approx(trimmed[1])
+
+
+def test_trimmed_run_without_its_sweep_fails(tmp_path):
+    (run_folder(tmp_path, "fast_hot_sample_2", 4) / "trimmed.txt").unlink()
+    with pytest.raises(spice.SpiceError):
+        plots.trim_runs(tmp_path, LINEAR)
+
+
 def test_unknown_run_folder_fails(tmp_path):
     run_folder(tmp_path, "tt")
     run_folder(tmp_path, "typical_sample_1")

@@ -161,3 +161,46 @@ def test_chosen_cases_keep_the_kit():
 def test_unknown_parameter_is_refused():
     with pytest.raises(SpiceError):
         qd_sensitivity.chosen(["ibcn"])
+
+
+def write_sweep(path, celsius, reading_c):
+    rows = ["temp-sweep v(vb) v(vptat) v(xdut.vr) v(xdut.ve)"]
+    rows += [f"{c:g} 0.6 {r / 1000:g} 0.5 0.45" for c, r in zip(celsius, reading_c)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def sweeps(tmp_path, monkeypatch):
+    # The reading stands in as 1000 x vptat, so each row's reading is known
+    monkeypatch.setattr(qd_sensitivity.reading, "temperature", lambda vb, vptat, coefficients: 1000 * vptat)
+    write_sweep(tmp_path / "nominal.txt", [-20, 27, 85], [-21.5, 27.0, 86.0])
+    write_sweep(tmp_path / "trimmed.txt", [-20, 27, 85], [-19.0, 27.0, 84.25])
+    return tmp_path
+
+
+def test_signed_errors_of_the_trimmed_sweep(sweeps):
+    assert qd_sensitivity.signed_errors(sweeps, None, 3) == pytest.approx([1.0, -0.75])
+
+
+def test_signed_errors_at_code_0_come_from_the_nominal_sweep(sweeps):
+    (sweeps / "trimmed.txt").unlink()
+    assert qd_sensitivity.signed_errors(sweeps, None, 0) == pytest.approx([-1.5, 1.0])
+
+
+def test_signed_errors_without_the_sweep_fail(sweeps):
+    (sweeps / "trimmed.txt").unlink()
+    with pytest.raises(SpiceError):
+        qd_sensitivity.signed_errors(sweeps, None, -4)
+
+
+def test_stored_figures_reused_only_for_the_same_inputs(tmp_path):
+    figures = {"trim_code": -3.0, "trimmed_error_c": 0.5}
+    (tmp_path / "result.json").write_text(qd_sensitivity.json.dumps({"inputs": "abc", "figures": figures}))
+    assert qd_sensitivity.stored_result(tmp_path, "abc") == figures
+    assert qd_sensitivity.stored_result(tmp_path, "abd") is None
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"inputs": "abc"}', '{"inputs": "abc", "figures": {"trim_code": "x"}}'])
+def test_garbled_or_partial_stored_figures_are_not_reused(tmp_path, text):
+    (tmp_path / "result.json").write_text(text)
+    assert qd_sensitivity.stored_result(tmp_path, "abc") is None

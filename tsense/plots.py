@@ -103,8 +103,10 @@ def trim_runs(folder, coefficients):
         code = printed(path / "command.log", "trim_code")
         if len(code) != 1 or code[0] not in CODES:
             raise SpiceError(f"{path}: the trim code {code} is not one code of the range")
+        # At code 0 the trim bench makes no trimmed sweep: the nominal sweep holds its readings
+        trimmed = "trimmed.txt" if int(code[0]) != 0 else "nominal.txt"
         runs[(match[1], int(match[2] or 0))] = (int(code[0]), sweep_errors(path / "nominal.txt", coefficients),
-                                                sweep_errors(path / "trimmed.txt", coefficients))
+                                                sweep_errors(path / trimmed, coefficients))
     if not runs:
         raise SpiceError(f"{folder} holds no run of the trim bench")
     return runs

@@ -1,5 +1,7 @@
 import contextlib
+import hashlib
 import io
+import json
 import os
 import re
 import sys
@@ -151,10 +153,10 @@ def printed(output, names):
     return found
 
 
-def signed_errors(folder, coefficients):
-    """Reading minus temperature of the trimmed sweep at -20 and 85 C."""
+def signed_errors(folder, coefficients, code):
+    """Reading minus temperature of the trimmed sweep at -20 and 85 C (the nominal sweep at code 0)."""
     from benches import trim
-    columns = spice.table(folder / "trimmed.txt", ["temp-sweep", *trim.OUTPUTS])
+    columns = spice.table(folder / f"{trim.sweep_name(code)}.txt", ["temp-sweep", *trim.OUTPUTS])
     celsius = columns["temp-sweep"]
     errors = reading.temperature(columns["v(vb)"], columns["v(vptat)"], coefficients) - celsius
     result = []
@@ -175,12 +177,42 @@ def vb_at_27(folder):
     return row[1], float((row[3] - row[4]) / trim.ptat_volts(27.0)), row[5] - row[3]
 
 
+def case_inputs(folder):
+    """A digest of what a case's figures depend on: its header, cards, core and netlist, the trim bench and the
+    conversion."""
+    from benches import trim
+    digest = hashlib.sha256()
+    for path in [*(folder / name for name in ("header.spice", "hbt.lib", "core.spice", "netlist.spice")),
+                 Path(trim.__file__), reading.COEFFICIENTS]:
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
+
+
+def stored_result(folder, inputs):
+    """The figures that an earlier run of the same case left in its folder, if its inputs were the same."""
+    try:
+        stored = json.loads((folder / "result.json").read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(stored, dict) or stored.get("inputs") != inputs:
+        return None
+    figures = stored.get("figures")
+    if not isinstance(figures, dict) or not all(isinstance(value, (int, float)) for value in figures.values()):
+        return None
+    return figures
+
+
 def run_case(case):
-    """Trim bench and VB of one case, in its own folder."""
+    """Trim bench and VB of one case, in its own folder. A case whose folder holds the figures of a run with the
+    same inputs is not run again; its CPU time counts as zero."""
     from benches import trim
     corner, sample, name, parameter, scale = case
     folder = OUT / corner / f"sample{sample}" / name
     write_case(folder, parameter, scale, CORNERS[corner], sample)
+    inputs = case_inputs(folder)
+    stored = stored_result(folder, inputs)
+    if stored is not None:
+        return (corner, sample, name), {**stored, "cpu_s": 0.0}
     use_case(folder)
     started = cpu_seconds()
     stream = io.StringIO()
@@ -190,8 +222,10 @@ def run_case(case):
     if status:
         raise SpiceError(f"{corner} sample {sample} {name}: the trim bench exited with {status}")
     result = printed(stream.getvalue(), FIGURES)
-    result["cold_c"], result["hot_c"] = signed_errors(folder / "trim", reading.load_coefficients())
+    result["cold_c"], result["hot_c"] = signed_errors(folder / "trim", reading.load_coefficients(),
+                                                     int(result["trim_code"]))
     result["vb"], result["ptat_share"], result["va_minus_vr"] = vb_at_27(folder / "trim")
+    (folder / "result.json").write_text(json.dumps({"inputs": inputs, "figures": result}, indent=1))
     result["cpu_s"] = cpu_seconds() - started
     return (corner, sample, name), result
 
