@@ -98,12 +98,16 @@ plots: cells layout
 
 # CHARACTERISATION
 # Once, outside CI, on the extracted core; each writes the table of its note in doc/ and prints its run time.
-.PHONY: qd-sensitivity vbe-range buffer-loads noise pin-current
+.PHONY: qd-sensitivity qd-study vbe-range buffer-loads noise pin-current
 
-# Qd's IBENP, IBEIP and IBEN at x0.5 and x2 through the trim bench, and the doubled-IBENP study; QD_PARAMETERS=ibenp
-# runs one parameter alone, without the study
+# Qd's IBENP, IBEIP and IBEN at x0.5 and x2 through the trim bench; QD_PARAMETERS=ibenp runs one parameter alone.
+# qd-study adds the doubled-IBENP study at tt (held loop, operating point, ptat_startup). A case whose folder holds
+# the figures of a run with the same inputs is not run again.
 qd-sensitivity: cells layout-check
 	$(PYTHON) -m tsense.qd_sensitivity $(CORES) $(QD_PARAMETERS)
+
+qd-study: cells layout-check
+	$(PYTHON) -m tsense.qd_sensitivity $(CORES) study
 
 vbe-range: cells layout
 	$(PYTHON) -m tsense.vbe_range $(CORES)

@@ -270,10 +270,12 @@ Caveats
   model's behaviour where it was not fitted to measurement. The PTAT share (vr - ve)/((kT/q) ln 8) rises from
   1.016 at -20 C to 1.034 at 85 C at every corner, and the typical fit absorbs it.
 - VB leans on Qd's parasitic base current IBENP, which no HBT corner of the kit moves. With Qd's IBENP halved, VB
-  moves +3.76 mV, the untrimmed reading -1.00 C and the trimmed error reaches 0.65 C. With it doubled, VB moves
-  -7.31 mV, the untrimmed reading +1.96 C and the trimmed error reaches 1.38 C at 85 C (``make qd-sensitivity``,
-  doc/qd_sensitivity.rst, extracted core at tt). The doubled case's convergence trouble is numerical, not a second
-  equilibrium.
+  moves +3.3 to +4.5 mV, the untrimmed reading -0.9 to -1.2 C and the trimmed error reaches 1.20 C. With it
+  doubled, VB moves -6.4 to -8.5 mV, the untrimmed reading +1.7 to +2.3 C and the trimmed error reaches 2.03 C at
+  85 C at ss_hbt_bcs_cold sample 9, over the 2.0 C limit (``make qd-sensitivity``, doc/qd_sensitivity.rst,
+  extracted core at slow_cold, fast_hot and both crossings, nominal matching and sign-off sample 9). Of the 56
+  cases of that record (IBENP, IBEIP and IBEN of Qd each halved and doubled, and the kit's card), 55 stay within
+  2.0 C after trim.
 - Part of the VB spread reduction is dilution: Qd draws 0.40 to 0.54 of Ipt at the HBT corners, mostly as IBENP,
   which does not follow the corners. VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place
   (vb_spread bench of the whole sign-off run).

@@ -39,7 +39,23 @@ Core and PTAT resistor
   writes the same comparison as its Qd table, and has not yet been run on the present sizes). A smaller Qd lowers
   the IBENP term, but it raises the trimmed error that the kit's own card leaves at the ss crossing and the
   untrimmed shift at both crossings, so 36 instances gained little at the ss crossing where 24 cost the margin
-  before trim. Qd stays at 48 Nx=8. The record on the present sizes is still to be run (signoff/pending).
+  before trim. Qd stays at 48 Nx=8.
+
+  Three attempts stand, each with its figure:
+
+  1. The earlier core (Q1 64 Nx=8, Q2 64 Nx=1), two cases run alone: 2.137 C at slow_cold sample 9, IBENP x2.
+  2. Qd's size on the model with the earlier core's cards (doc/error_budget.rst, Qd table, 100 samples a
+     corner): with IBENP doubled the worst trimmed error at ss_hbt_bcs_cold falls from 2.326 C (48 instances) to
+     2.071 C (36) and 1.853 C (24), while the untrimmed reading there rises from +1.522 to +1.648 and +1.801 C
+     at nominal matching. At the margin of that core (+7.00 C against 6.3 C) no smaller Qd could be afforded.
+  3. The core as built (Q2 256 Nx=1, P1 sixteen units), the whole record at slow_cold, fast_hot and both
+     crossings, nominal matching and sample 9 (doc/qd_sensitivity.rst): 55 of 56 cases within 2.0 C, and
+     ss_hbt_bcs_cold sample 9 with IBENP doubled at 2.030 C (code -17, +3.01 C before trim).
+
+  The lever left is Qd's size now that the margin has room: the model puts the ss crossing at +6.03 C against
+  the 6.3 C aim, and the earlier core's cards price 36 instances at about +0.13 C of untrimmed shift there. That
+  change redraws the core's Qd rows and reruns the model samples and both records; it was not made in this work,
+  and signoff/pending holds the miss.
 
 Margin before trim
 ------------------

@@ -334,9 +334,10 @@ findings 55 to 57.
      - the sampling bench in signoff/tsense.toml and signoff/crossed.toml
    * - ptat_startup.sp judges settling against its end values, checked only to lie within 10% of (kT/q) ln 8
      - minor
-     - an operating point at the final supply with both hold sources at their final levels; both end values must
-       lie within 0.1% of it (they lie within 2e-7); the point takes a node shunt for itself alone, without
-       which it failed at fast_hot and -20 C
+     - an operating point at the final supply with both hold sources at their final levels, taken before the
+       transient from each source's dc value, on Sparse with no node shunt (after the transient it failed at
+       fast_hot and -20 C without a shunt and hung at slow_cold and 85 C with one); both end values must lie
+       within 0.1% of it, and lie within 2e-7 in all 12 runs
      - the ptat_startup bench at all 12 runs; the start-up kick fault (release end value -99.98% from the point)
    * - The buffer's comments do not follow from the kit's mismatch figures (mirror 0.31 mV against 0.50 mV), and
        the slew margin at slow_cold is not stated

@@ -4,88 +4,88 @@ Qd sensitivity
 VB is the base-emitter voltage of Q3 (4 Nx=1) with Qd (48 Nx=8, collector and emitter on vss) on the same node,
 both fed by P3 with Ipt. Qd is held at Vce = 0, so its base-collector junction is forward biased as much as its
 base-emitter junction. In the VBIC card of npn13G2 that junction is also the emitter of the parasitic substrate
-pnp, and its non-ideal current IBENP (n = 2) carries most of Qd's current at tt. No HBT corner of the kit moves
-IBENP, IBEIP or IBEN, so the sign-off corners do not show how far VB and the reading lean on them. This note
-records that dependence.
+pnp, and its non-ideal current IBENP (n = 2) carries most of Qd's current. No HBT corner of the kit moves IBENP,
+IBEIP or IBEN, so the sign-off corners do not show how far VB and the reading lean on them. This note records that
+dependence on the core as built (Q1 256 Nx=2, Q2 256 Nx=1, P1 of sixteen units).
 
 What was run
 ------------
 
-``make qd-sensitivity`` (``tsense/qd_sensitivity.py``) copies the kit's ``sg13g2_hbt_mod.lib`` into
-``build/qd_sensitivity/CASE/hbt.lib`` with the parameters of the ``hbt_typ`` section, and adds a copy of npn13G2
-named ``npn13G2_qd`` in which one parameter is scaled. In a copy of the extracted core the 48 instances with their
-base on net qd use ``npn13G2_qd``, so the change applies to Qd alone. Q1, Q2, Q3 and the dummies keep the kit's
-card. The case's header is the typical header of ``tsense.testbench`` with this file in place of
-``.lib cornerHBT.lib hbt_typ``.
+``make qd-sensitivity`` (``tsense/qd_sensitivity.py``) writes, for each case, the parameters of the corner's
+section of the kit's ``cornerHBT.lib`` and a copy of the kit's npn13G2 card named ``npn13G2_qd`` in which one
+parameter is scaled, into ``build/qd_sensitivity/CORNER/sampleN/CASE/hbt.lib``. In a copy of the extracted core the
+48 instances with their base on net qd use ``npn13G2_qd``, so the change applies to Qd alone; Q1, Q2, Q3 and the
+dummies keep the kit's card. At nominal matching the card and the parameters come from ``sg13g2_hbt_mod.lib`` and
+the plain sections; for sample 9 they come from ``sg13g2_hbt_mod_mismatch.lib`` and the ``hbt_*_mismatch``
+sections with the sign-off's seed 9, and the blocks come in the sign-off tool's order, so every instance draws as
+in the sign-off's own sample 9 (the worst of its ten at both extreme corners).
 
-Each case runs the trim bench (``benches/trim.py`` as it stands, with its running check) at tt, 3.3 V: the
-one-point trim at 27 C, then the sweeps of -20 to 85 C at the trimmed and the nominal code. VB at 27 C comes from a
-fresh operating point at the nominal code. Every figure is from the extracted core with the other blocks as
-schematics, nominal matching. "Untrimmed" is the nominal code (reading - 27 C at 27 C), "trimmed" the code of the
-one-point trim (reading - temperature at -20 and 85 C, and the largest size over the sweep).
+Each case runs the trim bench (``benches/trim.py`` as it stands, with its running check) at the corner's MOS,
+passives, supply and temperature: the one-point trim at 27 C, then the sweeps of -20 to 85 C in 5 C steps at the
+trimmed and the nominal code. VB at 27 C comes from a fresh operating point at the nominal code. Every figure is
+from the extracted core with the other blocks as schematics. "Untrimmed" is the nominal code (reading - 27 C at
+27 C), "trimmed" the code of the one-point trim (reading - temperature at -20 and 85 C, and the largest size over
+the sweep). The corners are slow_cold, fast_hot and the two crossings of the passives against the HBT
+(ss_hbt_bcs_cold: ss, 3.0 V, -20 C, res and cap wcs, HBT bcs; ff_hbt_wcs_hot: ff, 3.6 V, 85 C, res and cap bcs,
+HBT wcs), 56 cases in all.
 
-The doubled IBENP case gets three more runs, all at tt with the same card:
-
-- The PTAT loop held open at ng. A source holds ng and sweeps it from 0 to 1.4 V in 5 mV steps, each point from
-  the last, at the nominal code. Every equilibrium of the closed circuit is a point where the circuit pushes no
-  current into the held ng, so the sign changes of that current count them. The same sweep runs with the kit's
-  card. At -20 C the first point (ng = 0) stopped on a NaN in Qd's self-heating, and a sweep from 1.4 V down had
-  not ended after 3 minutes, so the broken loop is shown at 27 and 85 C only.
-- The operating point at 27 C with gmin and source stepping switched off, from zero and from a .nodeset of the
-  loop's running state (ng, pg, va, vr and ve).
-- The hold-and-release case of ``benches/ptat_startup.sp`` (10 us ramp, 27 C), with the header and netlist of the
-  case in place of the deck's own models and top.
-
-The whole run used three workers and took 351 s wall and 16.0 min of CPU.
+The cases ran in two invocations on the same inputs. The first (five workers, about 40 minutes of wall time on a
+machine shared with other runs) completed the trim bench of all 56 and stopped on the four cases that trim to
+code 0, where the bench makes no trimmed sweep and the record looked for one; its CPU time was not recorded. The
+record now reads the nominal sweep at code 0 and keeps each case's figures with a digest of its inputs (header,
+cards, core, netlist, trim bench and conversion); the second invocation reran the four cases and took the other
+52 from their folders, unchanged. The doubled-IBENP study of the earlier core (held loop, operating point and
+ptat_startup at tt, ``make qd-study``) was not rerun on this core: its held sweep at 27 C failed its first point,
+ng = 0 with every device off, as the sweep at -20 C had before. Its findings below are from the earlier core.
 
 Results
 -------
 
-Qd's parasitic currents move VB and the reading far more than any HBT corner's share of them suggests:
+- **One case misses 2.0 C after trim, by 0.03 C:** ss_hbt_bcs_cold, sample 9, IBENP x2 trims to code -17 and
+  reads 2.030 C at 85 C. Next come slow_cold sample 9 (1.932 C), ss_hbt_bcs_cold at nominal matching (1.803 C) and
+  slow_cold at nominal matching (1.767 C), all with IBENP doubled. Every other case stays within 1.31 C, and the
+  kit's own card within 0.58 C at all eight corner-samples.
+- **IBENP is the lever.** Doubled, it lowers VB by 6.4 to 8.5 mV, moves the untrimmed reading by +1.7 to +2.3 C and
+  leaves 0.82 to 2.03 C after trim; halved, it lifts VB by 3.3 to 4.5 mV, moves the untrimmed reading by -0.9 to
+  -1.2 C and leaves 0.14 to 1.20 C. IBEIP gives about a third of that (0.11 to 1.31 C after trim), and IBEN moves the
+  untrimmed reading by 0.04 C at most.
+- **The trimmed error is a slope.** The one-point trim removes the error at 27 C but not Qd's change of VB's
+  curvature and slope, so the trimmed error of the doubled cases is largest at 85 C (+0.82 to +2.03 C, against
+  -0.54 to -1.27 C at -20 C).
+- **It adds to the crossing's own shift.** At ss_hbt_bcs_cold the kit's card already reads +1.52 C before trim,
+  and IBENP doubled takes it to +3.44 C (code -20): the corner's shift and Qd's push the same way. At
+  ff_hbt_wcs_hot they push against each other, and IBENP doubled leaves 0.82 C.
+- **The PTAT loop is untouched.** The PTAT share at 27 C (vr - ve over (kT/q) ln 8) is the same in every case of a
+  corner-sample (1.0212 to 1.0238 over all of them), so none of these changes reaches the loop.
 
-- IBENP is the largest lever. Halved, it lifts VB by 3.8 mV, moves the untrimmed reading by -1.0 C and leaves
-  0.65 C after the one-point trim. Doubled, it lowers VB by 7.3 mV, moves the untrimmed reading by +2.0 C and leaves
-  1.38 C after trim, at 85 C. That is 69% of the 2.0 C limit from one parameter, with nominal matching.
-- IBEIP (the ideal part of the same junction) gives about a third of that: 0.37 C and 0.81 C after trim.
-- IBEN (the non-ideal base-emitter current) barely matters: 0.06 C after trim at x2.
-- The trim moves the error to the temperature ends with opposite signs, because the one-point trim removes the
-  error at 27 C but not its slope, so the trimmed error grows with the distance from 27 C.
-- The PTAT share at 27 C is 1.0236 in every case, so none of these changes reaches the PTAT loop.
+The design notes (Circuit, "Qd's uncornered IBENP pushed the trimmed error past 2.0 C") give the three attempts
+and the lever that is left; signoff/pending holds the miss with this figure. The datasheet states that the trimmed
+error depends on the substrate-junction currents of Qd, which the kit's HBT corners do not vary.
 
-The datasheet must state that the trimmed error depends on the substrate-junction currents of Qd, which the kit's
-HBT corners do not vary.
+Findings of the doubled-IBENP study on the earlier core (tt)
+------------------------------------------------------------
 
-The doubled case
-----------------
-
-The state met in the review with IBENP doubled, (vr - ve) at 0.82 to 0.90 of (kT/q) ln 8 with va = vr, is not a
-second equilibrium. It is a numerical failure:
+On the earlier core (Q1 64 Nx=8, Q2 64 Nx=1), with IBENP doubled, a review met a state with (vr - ve) at 0.82 to
+0.90 of (kT/q) ln 8 and va = vr. The study found it to be a numerical failure, not a second equilibrium:
 
 - Qd hangs on vbcore, fed by P3, outside the PTAT loop, so its card cannot change the loop's DC equations. With ng
-  held, the kit's card and the doubled one give the same current into ng to six digits, with one root at 27 C and
-  one at 85 C, both the running state (share 1.0234 and 1.0336). Where the share is 0.82 to 0.90 the held circuit
-  has va above vr by about 10 mV and pushes ng upward, toward the running state, so nothing holds it there. The
-  weakest push, 6.3 nA at 27 C, lies near ng = 0.52 V with the generator barely on.
-- Plain Newton from zero fails in every session, with the kit's card as well: the temperature limiter of Qd's
-  self-heating receives a NaN (instance x23, the first Qd of the extracted core), and every operating point of the
-  trim bench is reached by ngspice's dynamic gmin stepping. With gmin and source stepping off, the doubled case
-  fails the same way and the transient operating point stops with "timestep too small" in Qd. A .nodeset of the
-  loop's nodes does not help, since the failure is in Qd on vbcore, which it does not set. Where gmin and source
-  stepping both fail, ngspice falls back to a transient operating point and can end in a false state, which the
-  trim bench's running check rejects (design notes, Benches).
-- The cure is the gmin stepping that ngspice does by default. In the trim bench's run of the doubled case every
-  operating point converged through dynamic gmin stepping, no transient operating point was used, and every point
-  passed the running check. That run is the ibenp x2 row of the first table. The present bench also starts its
-  temperature sweeps at 85 C, where the first point converges fastest.
-- The start-up is not in question either: with the doubled card the hold-and-release case of ptat_startup settles
-  in 31.1 us after the ramp and 43.6 us after the release, against 100 us.
+  held and swept from 0 to 1.4 V, the kit's card and the doubled one gave the same current into ng to six digits,
+  with one root at 27 C and one at 85 C, both the running state.
+- Plain Newton from zero failed with the kit's card as well (a NaN in the temperature limiter of Qd's
+  self-heating), and every operating point of the trim bench was reached by dynamic gmin stepping. Where gmin and
+  source stepping both fail, ngspice falls back to a transient operating point and can end in a false state, which
+  the trim bench's running check rejects (design notes, Benches).
+- With the doubled card the hold-and-release case of ptat_startup settled in 31.1 us after the ramp and 43.6 us
+  after the release, against 100 us.
 
 .. TABLE FROM THE RUN
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - Corner
+     - Sample
+     - Case
      - VB at 27 C (V)
      - VB change (mV)
      - Untrimmed error at 27 C (C)
@@ -93,107 +93,565 @@ second equilibrium. It is a numerical failure:
      - Trimmed error, worst (C)
      - Trimmed error at -20 C (C)
      - Trimmed error at 85 C (C)
-   * - kit
-     - 0.6309
+   * - slow_cold
+     - nominal
+     - kit
+     - 0.6317
      - +0.00
-     - +0.001
-     - 0
-     - 0.007
-     - -0.005
-     - +0.007
-   * - ibenp x0.5
-     - 0.6347
-     - +3.76
-     - -0.999
-     - 6
-     - 0.646
-     - +0.443
-     - -0.646
-   * - ibenp x2
-     - 0.6236
-     - -7.31
-     - +1.962
-     - -11
-     - 1.377
-     - -0.764
-     - +1.377
-   * - ibeip x0.5
-     - 0.6322
-     - +1.22
-     - -0.322
+     - -0.354
      - 2
-     - 0.372
-     - +0.201
+     - 0.327
+     - -0.216
+     - +0.327
+   * - slow_cold
+     - nominal
+     - ibenp x0.5
+     - 0.6360
+     - +4.32
+     - -1.501
+     - 9
+     - 0.384
+     - +0.280
+     - -0.384
+   * - slow_cold
+     - nominal
+     - ibenp x2
+     - 0.6234
+     - -8.33
+     - +1.880
+     - -11
+     - 1.767
+     - -1.088
+     - +1.767
+   * - slow_cold
+     - nominal
+     - ibeip x0.5
+     - 0.6331
+     - +1.41
+     - -0.729
+     - 4
+     - 0.145
+     - -0.043
+     - -0.145
+   * - slow_cold
+     - nominal
+     - ibeip x2
+     - 0.6291
+     - -2.62
+     - +0.346
+     - -2
+     - 1.105
+     - -0.577
+     - +1.105
+   * - slow_cold
+     - nominal
+     - iben x0.5
+     - 0.6318
+     - +0.07
      - -0.372
-   * - ibeip x2
-     - 0.6287
-     - -2.28
-     - +0.610
+     - 2
+     - 0.298
+     - -0.226
+     - +0.298
+   * - slow_cold
+     - nominal
+     - iben x2
+     - 0.6316
+     - -0.13
+     - -0.319
+     - 2
+     - 0.386
+     - -0.196
+     - +0.386
+   * - slow_cold
+     - 9
+     - kit
+     - 0.6322
+     - +0.00
+     - -0.776
+     - 5
+     - 0.578
+     - -0.280
+     - +0.578
+   * - slow_cold
+     - 9
+     - ibenp x0.5
+     - 0.6367
+     - +4.46
+     - -1.957
+     - 11
+     - 0.355
+     - +0.029
+     - -0.355
+   * - slow_cold
+     - 9
+     - ibenp x2
+     - 0.6237
+     - -8.58
+     - +1.522
+     - -9
+     - 1.932
+     - -1.271
+     - +1.932
+   * - slow_cold
+     - 9
+     - ibeip x0.5
+     - 0.6337
+     - +1.47
+     - -1.166
+     - 7
+     - 0.116
+     - -0.116
+     - +0.077
+   * - slow_cold
+     - 9
+     - ibeip x2
+     - 0.6295
+     - -2.72
+     - -0.051
+     - 0
+     - 1.226
+     - -0.788
+     - +1.226
+   * - slow_cold
+     - 9
+     - iben x0.5
+     - 0.6323
+     - +0.07
+     - -0.794
+     - 5
+     - 0.548
+     - -0.291
+     - +0.548
+   * - slow_cold
+     - 9
+     - iben x2
+     - 0.6321
+     - -0.14
+     - -0.739
+     - 4
+     - 0.467
+     - -0.422
+     - +0.467
+   * - fast_hot
+     - nominal
+     - kit
+     - 0.6312
+     - +0.00
+     - +0.211
+     - -1
+     - 0.294
+     - +0.216
+     - -0.294
+   * - fast_hot
+     - nominal
+     - ibenp x0.5
+     - 0.6345
+     - +3.30
+     - -0.667
+     - 4
+     - 0.916
+     - +0.594
+     - -0.916
+   * - fast_hot
+     - nominal
+     - ibenp x2
+     - 0.6248
+     - -6.45
+     - +1.938
+     - -11
+     - 0.871
+     - -0.560
+     - +0.871
+   * - fast_hot
+     - nominal
+     - ibeip x0.5
+     - 0.6323
+     - +1.07
+     - -0.073
+     - 0
+     - 0.772
+     - +0.279
+     - -0.772
+   * - fast_hot
+     - nominal
+     - ibeip x2
+     - 0.6292
+     - -2.02
+     - +0.750
+     - -4
+     - 0.376
+     - -0.086
+     - +0.376
+   * - fast_hot
+     - nominal
+     - iben x0.5
+     - 0.6313
+     - +0.05
+     - +0.197
+     - -1
+     - 0.317
+     - +0.209
+     - -0.317
+   * - fast_hot
+     - nominal
+     - iben x2
+     - 0.6311
+     - -0.10
+     - +0.238
+     - -1
+     - 0.247
+     - +0.231
+     - -0.247
+   * - fast_hot
+     - 9
+     - kit
+     - 0.6321
+     - +0.00
+     - -0.237
+     - 1
+     - 0.274
+     - +0.010
+     - -0.274
+   * - fast_hot
+     - 9
+     - ibenp x0.5
+     - 0.6355
+     - +3.42
+     - -1.145
+     - 6
+     - 0.942
+     - +0.370
+     - -0.942
+   * - fast_hot
+     - 9
+     - ibenp x2
+     - 0.6254
+     - -6.67
+     - +1.549
+     - -9
+     - 0.979
+     - -0.728
+     - +0.979
+   * - fast_hot
+     - 9
+     - ibeip x0.5
+     - 0.6332
+     - +1.12
+     - -0.535
+     - 3
+     - 0.602
+     - +0.237
+     - -0.602
+   * - fast_hot
+     - 9
+     - ibeip x2
+     - 0.6300
+     - -2.12
+     - +0.327
+     - -2
+     - 0.447
+     - -0.277
+     - +0.447
+   * - fast_hot
+     - 9
+     - iben x0.5
+     - 0.6321
+     - +0.05
+     - -0.251
+     - 1
+     - 0.298
+     - +0.002
+     - -0.298
+   * - fast_hot
+     - 9
+     - iben x2
+     - 0.6320
+     - -0.11
+     - -0.209
+     - 1
+     - 0.226
+     - +0.025
+     - -0.226
+   * - ss_hbt_bcs_cold
+     - nominal
+     - kit
+     - 0.6246
+     - +0.00
+     - +1.515
+     - -9
+     - 0.429
+     - -0.315
+     - +0.429
+   * - ss_hbt_bcs_cold
+     - nominal
+     - ibenp x0.5
+     - 0.6283
+     - +3.65
+     - +0.534
      - -3
-     - 0.806
-     - -0.260
-     - +0.806
-   * - iben x0.5
-     - 0.6310
+     - 0.224
+     - +0.141
+     - -0.224
+   * - ss_hbt_bcs_cold
+     - nominal
+     - ibenp x2
+     - 0.6175
+     - -7.11
+     - +3.442
+     - -20
+     - 1.803
+     - -1.090
+     - +1.803
+   * - ss_hbt_bcs_cold
+     - nominal
+     - ibeip x0.5
+     - 0.6257
+     - +1.06
+     - +1.228
+     - -7
+     - 0.114
+     - -0.096
+     - +0.114
+   * - ss_hbt_bcs_cold
+     - nominal
+     - ibeip x2
+     - 0.6226
+     - -2.02
+     - +2.060
+     - -12
+     - 1.121
+     - -0.597
+     - +1.121
+   * - ss_hbt_bcs_cold
+     - nominal
+     - iben x0.5
+     - 0.6247
      - +0.06
-     - -0.015
+     - +1.500
+     - -9
+     - 0.402
+     - -0.324
+     - +0.402
+   * - ss_hbt_bcs_cold
+     - nominal
+     - iben x2
+     - 0.6245
+     - -0.11
+     - +1.546
+     - -9
+     - 0.481
+     - -0.299
+     - +0.481
+   * - ss_hbt_bcs_cold
+     - 9
+     - kit
+     - 0.6254
+     - +0.00
+     - +1.015
+     - -6
+     - 0.571
+     - -0.424
+     - +0.571
+   * - ss_hbt_bcs_cold
+     - 9
+     - ibenp x0.5
+     - 0.6292
+     - +3.79
+     - -0.000
      - 0
-     - 0.025
-     - -0.014
-     - -0.019
-   * - iben x2
-     - 0.6308
+     - 0.136
+     - +0.010
+     - -0.136
+   * - ss_hbt_bcs_cold
+     - 9
+     - ibenp x2
+     - 0.6181
+     - -7.36
+     - +3.008
+     - -17
+     - 2.030
+     - -1.168
+     - +2.030
+   * - ss_hbt_bcs_cold
+     - 9
+     - ibeip x0.5
+     - 0.6266
+     - +1.12
+     - +0.715
+     - -4
+     - 0.227
+     - -0.212
+     - +0.227
+   * - ss_hbt_bcs_cold
+     - 9
+     - ibeip x2
+     - 0.6233
+     - -2.11
+     - +1.585
+     - -9
+     - 1.308
+     - -0.696
+     - +1.308
+   * - ss_hbt_bcs_cold
+     - 9
+     - iben x0.5
+     - 0.6255
+     - +0.06
+     - +1.000
+     - -6
+     - 0.544
+     - -0.432
+     - +0.544
+   * - ss_hbt_bcs_cold
+     - 9
+     - iben x2
+     - 0.6253
      - -0.12
-     - +0.032
+     - +1.047
+     - -6
+     - 0.625
+     - -0.406
+     - +0.625
+   * - ff_hbt_wcs_hot
+     - nominal
+     - kit
+     - 0.6385
+     - +0.00
+     - -1.684
+     - 10
+     - 0.372
+     - +0.360
+     - -0.372
+   * - ff_hbt_wcs_hot
+     - nominal
+     - ibenp x0.5
+     - 0.6424
+     - +3.91
+     - -2.711
+     - 15
+     - 1.202
+     - +0.628
+     - -1.202
+   * - ff_hbt_wcs_hot
+     - nominal
+     - ibenp x2
+     - 0.6309
+     - -7.58
+     - +0.324
+     - -2
+     - 0.817
+     - -0.545
+     - +0.817
+   * - ff_hbt_wcs_hot
+     - nominal
+     - ibeip x0.5
+     - 0.6399
+     - +1.42
+     - -2.057
+     - 12
+     - 0.834
+     - +0.546
+     - -0.834
+   * - ff_hbt_wcs_hot
+     - nominal
+     - ibeip x2
+     - 0.6359
+     - -2.64
+     - -0.988
+     - 6
+     - 0.382
+     - -0.026
+     - +0.382
+   * - ff_hbt_wcs_hot
+     - nominal
+     - iben x0.5
+     - 0.6386
+     - +0.06
+     - -1.700
+     - 10
+     - 0.398
+     - +0.351
+     - -0.398
+   * - ff_hbt_wcs_hot
+     - nominal
+     - iben x2
+     - 0.6384
+     - -0.12
+     - -1.653
+     - 9
+     - 0.496
+     - +0.209
+     - -0.496
+   * - ff_hbt_wcs_hot
+     - 9
+     - kit
+     - 0.6390
+     - +0.00
+     - -2.055
+     - 12
+     - 0.239
+     - +0.202
+     - -0.239
+   * - ff_hbt_wcs_hot
+     - 9
+     - ibenp x0.5
+     - 0.6431
+     - +4.04
+     - -3.112
+     - 18
+     - 0.935
+     - +0.619
+     - -0.935
+   * - ff_hbt_wcs_hot
+     - 9
+     - ibenp x2
+     - 0.6312
+     - -7.80
+     - +0.011
      - 0
-     - 0.059
-     - +0.012
-     - +0.059
-
-.. list-table::
-   :header-rows: 1
-
-   * - Card
-     - Temperature (C)
-     - Roots
-     - ng at the root (V)
-     - PTAT share at the root
-     - Weakest push below 0.9 (nA)
-   * - kit
-     - 27
-     - 1
-     - 0.8827
-     - 1.0234
-     - 6.3
-   * - kit
-     - 85
-     - 1
-     - 0.8925
-     - 1.0336
-     - 30.2
-   * - ibenp x2
-     - 27
-     - 1
-     - 0.8827
-     - 1.0234
-     - 6.3
-   * - ibenp x2
-     - 85
-     - 1
-     - 0.8925
-     - 1.0336
-     - 30.2
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Result
-   * - ibenp x2, 27 C, gmin and source stepping off, from zero
-     - failed (bare: ngspice exited with 1), trouble with xdut.xcore.x23:npn13g2_qd_vbic-instance, NaN in the self-heating temperature limiter
-   * - ibenp x2, 27 C, gmin and source stepping off, from a .nodeset of the running state
-     - failed (nodeset: ngspice exited with 1), trouble with xdut.xcore.x23:npn13g2_qd_vbic-instance, NaN in the self-heating temperature limiter
-   * - ibenp x2, ptat_startup at tt, 27 C, 10 us ramp
-     - ramp settles in 31.1 us, release from the hold in 43.6 us
+     - 1.030
+     - -0.662
+     - +1.030
+   * - ff_hbt_wcs_hot
+     - 9
+     - ibeip x0.5
+     - 0.6405
+     - +1.48
+     - -2.443
+     - 14
+     - 0.725
+     - +0.383
+     - -0.725
+   * - ff_hbt_wcs_hot
+     - 9
+     - ibeip x2
+     - 0.6363
+     - -2.74
+     - -1.333
+     - 8
+     - 0.554
+     - -0.173
+     - +0.554
+   * - ff_hbt_wcs_hot
+     - 9
+     - iben x0.5
+     - 0.6391
+     - +0.06
+     - -2.071
+     - 12
+     - 0.266
+     - +0.193
+     - -0.266
+   * - ff_hbt_wcs_hot
+     - 9
+     - iben x2
+     - 0.6389
+     - -0.12
+     - -2.022
+     - 11
+     - 0.364
+     - +0.051
+     - -0.364
 
 .. END OF TABLE

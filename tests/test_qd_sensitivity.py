@@ -204,3 +204,8 @@ def test_stored_figures_reused_only_for_the_same_inputs(tmp_path):
 def test_garbled_or_partial_stored_figures_are_not_reused(tmp_path, text):
     (tmp_path / "result.json").write_text(text)
     assert qd_sensitivity.stored_result(tmp_path, "abc") is None
+
+
+def test_study_with_one_parameter_alone_is_refused():
+    with pytest.raises(SpiceError):
+        qd_sensitivity.main(["1", "ibenp", "study"])

@@ -401,11 +401,14 @@ def chosen(names):
 
 def main(arguments):
     cores = int(arguments[0]) if arguments else 3
-    cases = chosen(arguments[1:])
+    study = "study" in arguments[1:]
+    cases = chosen([name for name in arguments[1:] if name != "study"])
     started = time.time()
-    # The doubled-IBENP study runs with the whole set of cases only
+    # The doubled-IBENP study (at tt) runs only when asked for, with the whole set of cases
+    if study and len(cases) != len(CASES):
+        raise SpiceError("the doubled-IBENP study runs with every parameter's cases")
     tasks = [("loop", "kit", None, 1.0), ("loop", "ibenp_x2", "ibenp", 2.0), ("fallback", "ibenp_x2", "ibenp", 2.0),
-             ("startup", "ibenp_x2", "ibenp", 2.0)] if len(cases) == len(CASES) else []
+             ("startup", "ibenp_x2", "ibenp", 2.0)] if study else []
     cpu = 0.0
     with ProcessPoolExecutor(max_workers=cores) as pool:
         futures = [pool.submit(run_case, case) for case in cases]
