@@ -10,7 +10,12 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
 # From the hot end first, where the first operating point converges fastest (45 s for both sweeps against 69 s
 # from -20 C). A first point can fail at either end in a mismatch sample, so the other end is the fallback.
-TEMPERATURE_SWEEPS = ("dc temp 85 -20 -5", "dc temp -20 85 5")
+# Each sweep's first point is a fresh operating point, which ngspice reaches by dynamic gmin stepping. On the core with
+# Q2 as 256 units that point at 85 C crawled past 20 minutes in 1 of 100 samples at ss_hbt_bcs_cold and at ff_wcs
+# (code 2), where the same sweeps from -20 C took 46 to 75 s; so the sweeps start at -20 C, and a sweep that gives
+# no readings within SWEEP_MINUTES runs again from 85 C, inside the sign-off's 30 minutes for the whole bench.
+TEMPERATURE_SWEEPS = ("dc temp -20 85 5", "dc temp 85 -20 -5")
+SWEEP_MINUTES = 8
 SEARCHES = 4
 
 
@@ -182,7 +187,8 @@ def temperature_sweep(folder, vdd, coefficients, code, name):
     for attempt, sweep in enumerate(TEMPERATURE_SWEEPS):
         control = [*testbench.set_code(code), sweep, f"wrdata {name}.txt " + " ".join(OUTPUTS)]
         try:
-            spice.run(deck(f"temperature sweep at code {code}", vdd, control), folder, f"{name}{attempt}")
+            spice.run(deck(f"temperature sweep at code {code}", vdd, control), folder, f"{name}{attempt}",
+                      minutes=SWEEP_MINUTES)
             return sweep_readings(folder, name, coefficients)
         except spice.SpiceError as error:
             if attempt == len(TEMPERATURE_SWEEPS) - 1:

@@ -306,6 +306,17 @@ Benches
   the window was read again from the Gray-order sweep of all codes (about 4 minutes; fast_hot did the same). Fix: a
   step across code 0 changes every pin that differs at once when it moves the tap by 8 codes or fewer. The same
   window then took one run of 20 s, with the step from 2 to -2 converging from the point before.
+- **A trim sweep's first point at 85 C crawled past 20 minutes.** On the core with Q2 as 256 units, the fresh
+  operating point that starts each temperature sweep of the trim bench at 85 C stayed in dynamic gmin stepping
+  past the bench's 20-minute guard in 1 of the 100 samples at ss_hbt_bcs_cold (sample 20081: the nominal sweep,
+  then the trimmed sweep, so the sign-off stopped the whole run at 30 minutes) and in both ff_wcs crossings at
+  code 2 (the retry from -20 C gave their figures). Every one of those points begins with a NaN in the
+  temperature limiter of an npn13G2's self-heating on the first Newton step, and gmin stepping then decides the
+  point, as for ptat_startup's DC point. Tried on the stalled decks: a fixed count of 20 gmin steps failed, and so
+  did source stepping and a 100 us transient operating point with stepping off; the same sweeps started at -20 C
+  converged in 46 to 75 s. Fix: the sweeps start at -20 C, and a sweep that gives no readings within 8 minutes
+  (SWEEP_MINUTES) runs again from 85 C, so the retry fits inside the sign-off's 30 minutes for the bench. Cost:
+  none in a run without a stall.
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.

@@ -291,21 +291,22 @@ def test_code_0_takes_the_nominal_sweep_as_trimmed(run):
 def test_failed_sweep_runs_again_from_the_other_end(monkeypatch, run):
     decks = []
 
-    def fake_run(deck, folder, name):
+    def fake_run(deck, folder, name, minutes):
         decks.append(deck)
         if len(decks) == 1:
-            raise SpiceError(f"{name}: timestep too small")
+            raise SpiceError(f"{name}: ngspice ran out of time")
 
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(testbench, "header_lines", lambda: [])
     monkeypatch.setattr(testbench, "top_cell", lambda: "")
     celsius, readings = trim.temperature_sweep(run, 3.3, LINEAR, -7, "trimmed")
-    assert "dc temp 85 -20 -5" in decks[0] and "dc temp -20 85 5" in decks[1]
+    assert "dc temp -20 85 5" in decks[0] and "dc temp 85 -20 -5" in decks[1]
+    assert trim.SWEEP_MINUTES * 2 < 30
     assert len(celsius) == len(readings) > 2
 
 
 def test_sweep_failing_at_both_ends_fails(monkeypatch, run):
-    def fake_run(deck, folder, name):
+    def fake_run(deck, folder, name, minutes):
         raise SpiceError(f"{name}: timestep too small")
 
     monkeypatch.setattr(spice, "run", fake_run)
