@@ -8,20 +8,31 @@ from tsense.trim import CODES, TRIM_CELSIUS, best_code, bracketed, gray_codes, p
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
-# From the hot end first, where the first operating point converges fastest (45 s for both sweeps against 69 s
-# from -20 C). A first point can fail at either end in a mismatch sample, so the other end is the fallback.
-# Each sweep's first point is a fresh operating point, which ngspice reaches by dynamic gmin stepping. On the core with
-# Q2 as 256 units that point at 85 C crawled past 20 minutes in 1 of 100 samples at ss_hbt_bcs_cold and at ff_wcs
-# (code 2), where the same sweeps from -20 C took 46 to 75 s; so the sweeps start at -20 C, and a sweep that gives
-# no readings within SWEEP_MINUTES runs again from 85 C, inside the sign-off's 30 minutes for the whole bench.
-TEMPERATURE_SWEEPS = ("dc temp -20 85 5", "dc temp 85 -20 -5")
+# Each temperature sweep runs as two DC sweeps from the middle, 25 to 85 C and 20 to -20 C, and the bench joins
+# their tables. A DC sweep's first point is a fresh operating point: ngspice runs a plain Newton iteration there from
+# the junctions' initial voltages, which meets a NaN in an npn13G2's self-heating limiter, and gmin stepping then
+# decides the point. From -20 C or 85 C that stepping crawled past 8 minutes in some mismatch samples (slow_cold
+# sample 8 at code -6 from -20 C on Sparse, sample 20081 of ss_hbt_bcs_cold and both ff_wcs crossings from 85 C),
+# and KLU failed the point from -20 C in 6 of 65 sweeps. From the middle, Sparse converged in all six of those
+# cases and KLU in five. KLU runs first, since it is the faster (52 s for both halves at slow_cold, code 0, against
+# 61 s on Sparse and 86 s for the sweep from -20 C on Sparse); Sparse is the second try, and a deck that gives no
+# readings within SWEEP_MINUTES counts as failed. The last try is the whole sweep from -20 C, inside the sign-off's
+# 30 minutes for the whole bench.
+TEMPERATURE_SWEEPS = ((("dc temp 25 85 5", "dc temp 20 -20 -5"), "klu"),
+                      (("dc temp 25 85 5", "dc temp 20 -20 -5"), "sparse"),
+                      (("dc temp -20 85 5",), "sparse"))
+SWEEP_CELSIUS = np.arange(-20.0, 85.0 + 1.0, 5.0)
 SWEEP_MINUTES = 8
 SEARCHES = 4
 
 
-def deck(title, vdd, control, gray=False, header=None, path=None):
-    """A trim deck on the transistors, or on what the header lines hold instead (the model)."""
-    lines = [f"* {title}", *(testbench.header_lines() if header is None else header),
+def deck(title, vdd, control, gray=False, header=None, path=None, solver="sparse"):
+    """A trim deck on the transistors, or on what the header lines hold instead (the model), on one linear solver."""
+    # On the transistors the first plain Newton step of a fresh point meets a NaN in the self-heating limiter of an
+    # npn13G2 and never converges, so its 100 iterations are skipped and gmin stepping starts at once: the same
+    # point at slow_cold sample 3 in 15 s against 42 s
+    options = [f".option {solver}", *([".option noopiter"] if header is None else [])]
+    lines = [f"* {title}", *(testbench.header_lines() if header is None else header), *options,
              *testbench.circuit(vdd, gray, top=header is None, path=path), "",
              ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -182,18 +193,42 @@ def sweep_errors(folder, name, coefficients, at_27):
     return reading.worst_error(np.append(readings, at_27), np.append(celsius, TRIM_CELSIUS))[0]
 
 
+def join_sweeps(folder, name, parts):
+    """The tables of the parts of a temperature sweep as one table in temperature order, written as {name}.txt with
+    the same columns; the parts must give each 5 C step from -20 to 85 C once."""
+    header, rows = None, []
+    for part in range(parts):
+        path = folder / f"{name}_{part}.txt"
+        columns = spice.table(path, ["temp-sweep", *OUTPUTS])
+        header = " ".join(f"{column:<17}" for column in columns)
+        rows += list(zip(*columns.values()))
+    rows.sort(key=lambda row: row[0])
+    celsius = np.array([row[0] for row in rows])
+    if celsius.shape != SWEEP_CELSIUS.shape or not np.allclose(celsius, SWEEP_CELSIUS, atol=1e-6):
+        raise spice.SpiceError(f"the parts of the {name} sweep hold {celsius.size} temperatures, not each 5 C step "
+                               f"from -20 to 85 C once")
+    lines = [f" {header}", *(" " + " ".join(f"{value: .10e}" for value in row) for row in rows)]
+    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
 def temperature_sweep(folder, vdd, coefficients, code, name):
-    """The temperatures and readings of a sweep at one code, run again from the other end where it fails."""
-    for attempt, sweep in enumerate(TEMPERATURE_SWEEPS):
-        control = [*testbench.set_code(code), sweep, f"wrdata {name}.txt " + " ".join(OUTPUTS)]
+    """The temperatures and readings of a sweep at one code, from the middle on KLU, then on Sparse, then as one
+    sweep from -20 C, each try where the one before failed."""
+    for attempt, (sweeps, solver) in enumerate(TEMPERATURE_SWEEPS):
+        control = testbench.set_code(code)
+        for part, sweep in enumerate(sweeps):
+            control += [sweep, f"wrdata {name}_{part}.txt " + " ".join(OUTPUTS)]
+            (folder / f"{name}_{part}.txt").unlink(missing_ok=True)
         try:
-            spice.run(deck(f"temperature sweep at code {code}", vdd, control), folder, f"{name}{attempt}",
-                      minutes=SWEEP_MINUTES)
+            spice.run(deck(f"temperature sweep at code {code}", vdd, control, solver=solver), folder,
+                      f"{name}{attempt}", minutes=SWEEP_MINUTES)
+            join_sweeps(folder, name, len(sweeps))
             return sweep_readings(folder, name, coefficients)
         except spice.SpiceError as error:
             if attempt == len(TEMPERATURE_SWEEPS) - 1:
                 raise
-            note(f"{error}; the {name} sweep again from the other end")
+            again, on = TEMPERATURE_SWEEPS[attempt + 1]
+            note(f"{error}; the {name} sweep again as {' and '.join(again)} on {on}")
 
 
 def sweep_name(code):

@@ -317,6 +317,31 @@ Benches
   converged in 46 to 75 s. Fix: the sweeps start at -20 C, and a sweep that gives no readings within 8 minutes
   (SWEEP_MINUTES) runs again from 85 C, so the retry fits inside the sign-off's 30 minutes for the bench. Cost:
   none in a run without a stall.
+- **A fresh point spent 100 Newton iterations that could not converge.** The trace of a fresh operating point of
+  the whole circuit (slow_cold, code 0, -20 C) shows ngspice's plain Newton iteration running its full count first:
+  its first step from the junctions' initial voltages meets the NaN in the self-heating limiter, so it cannot
+  converge, and only then does gmin stepping start and find the point. Fix: the transistor trim decks set
+  ``.option noopiter``, which skips that attempt in the operating-point routine; the model's decks do not need it.
+  An ``op`` there took 19 s against 49 s, with v(vb) the same to 1e-8 V. A DC sweep's first point still runs a
+  plain iteration of its own (itl2, 50 iterations) before it calls that routine, so there the option saves less:
+  13.4 s against 15.1 s for a one-point sweep at 25 C.
+- **Trim sweeps from an end of the range crawled or failed in some samples.** With the sweeps from -20 C, a
+  whole trim run of 33 on KLU (``signoff sim signoff/tsense.toml trim -j 8``) lost 6 of 65 first points at -20 C
+  to singular matrices (the trim string and mux, a PSP internal node, a Q unit of the core), and slow_cold sample
+  8 at code -6 then crawled in gmin stepping on Sparse past its 8-minute guard; the retry from 85 C gave its
+  figures. An ``op`` of the same circuit at -20 C converged in 14 s on Sparse: the DC sweep's own first plain
+  iteration, which noopiter does not skip, leaves gmin stepping worse off, and an ``op`` before the sweep did not
+  help. Tried on the six failed cases, the sweep in two halves from the middle (25 to 85 C, then 20 to -20 C in the
+  same deck) converged in all six on Sparse and in five on KLU. Fix: the halves, on KLU first and Sparse second,
+  and the sweep from -20 C on Sparse as the last try. The halves are also faster: 52 s on KLU and 61 s on Sparse
+  for both at slow_cold, code 0, against 86 s for one sweep from -20 C on Sparse; KLU's one sweep from -20 C took
+  48 s. The readings are those of the sweep from -20 C within 0.0002 C (slow_cold: 0.32735 C after trim and
+  0.5415 C over the nominal sweep, against 0.32734 C and 0.54135 C), and a whole trim run at slow_cold took 137 s
+  (161 s with Sparse first) against 202 s. Most of what is left is the kit's: each temperature step costs about
+  2 s whatever the solver, since every sg13_hv MOS instance carries its own PSP model card and ngspice sets up
+  each card and instance again at each temperature (perf on a sweep of the model bench: PSP's setup_model and
+  setup_instance and the pow calls in them take about 45% of the run; 11 points took 22 s more than one, with
+  only 40 more Newton iterations).
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.

@@ -20,9 +20,10 @@ codes bracket 27 C. The errors are after trim (trimmed_error, the largest error 
 and before trim (untrimmed_error at 27 C and untrimmed_error_stretch over the sweep, both at the nominal code).
 Yield is the share of samples within the specification's limit of each row (2.0 C, 7 C and the stretch 3 C).
 
-The run is ``make model-samples``. The transistors' own 100-seed run of the trim bench (``doc/trim_seeds.rst``)
-stands beside it: trimmed error worst 0.815 C, untrimmed sigma 1.65 to 1.71 C, untrimmed worst 5.31 C at 27 C,
-and the stretch row missed by 16 of 200 samples.
+The run is ``make model-samples``. The transistors' own 100-seed run of the trim bench at the two crossed corners
+on the same core (``doc/trim_seeds.rst``) stands beside it: trimmed error worst 0.843 C, untrimmed sigma 1.079 C
+at ss_hbt_bcs_cold and 1.063 C at ff_hbt_wcs_hot, untrimmed worst +3.87 C at 27 C, and the stretch row missed by
+39 of 200 samples.
 
 .. TABLE FROM THE RUN
 

@@ -1,6 +1,7 @@
 import math
 import shutil
 
+import numpy as np
 import pytest
 
 from benches import trim
@@ -288,32 +289,107 @@ def test_code_0_takes_the_nominal_sweep_as_trimmed(run):
     assert result["trimmed_error_c"] == pytest.approx(result["untrimmed_error_max_c"])
 
 
-def test_failed_sweep_runs_again_from_the_other_end(monkeypatch, run):
-    decks = []
+def sweep_table(path, celsius, drop=()):
+    """A sweep table in ngspice's wrdata layout whose reading under LINEAR is the temperature itself."""
+    rows = []
+    for temperature in celsius:
+        if temperature in drop:
+            continue
+        mu = (temperature + 73.0) / 200.0
+        ptat = float(trim.ptat_volts(temperature))
+        rows.append(f" {temperature: .10e} {1.2 * (1 - mu): .10e} {1.2 * mu: .10e} {0.7 + ptat: .10e} {0.7: .10e}")
+    path.write_text(" temp-sweep v(vb) v(vptat) v(xdut.vr) v(xdut.ve)\n" + "\n".join(rows) + "\n")
 
+
+def fake_sweeps(decks, failures, drop=()):
+    """A stand-in for ngspice that fails the first decks and writes the tables that each later deck asks for."""
     def fake_run(deck, folder, name, minutes):
         decks.append(deck)
-        if len(decks) == 1:
+        if len(decks) <= failures:
             raise SpiceError(f"{name}: ngspice ran out of time")
+        lines = deck.split("\n")
+        for index, line in enumerate(lines):
+            if line.startswith("dc temp "):
+                start, stop, step = (float(word) for word in line.split()[2:5])
+                table = lines[index + 1].split()[1]
+                sweep_table(folder / table, np.arange(start, stop + step / 2, step), drop)
+    return fake_run
 
-    monkeypatch.setattr(spice, "run", fake_run)
+
+def sweep_patches(monkeypatch, decks, failures, drop=()):
+    monkeypatch.setattr(spice, "run", fake_sweeps(decks, failures, drop))
     monkeypatch.setattr(testbench, "header_lines", lambda: [])
     monkeypatch.setattr(testbench, "top_cell", lambda: "")
-    celsius, readings = trim.temperature_sweep(run, 3.3, LINEAR, -7, "trimmed")
-    assert "dc temp -20 85 5" in decks[0] and "dc temp 85 -20 -5" in decks[1]
-    assert trim.SWEEP_MINUTES * 2 < 30
-    assert len(celsius) == len(readings) > 2
 
 
-def test_sweep_failing_at_both_ends_fails(monkeypatch, run):
-    def fake_run(deck, folder, name, minutes):
-        raise SpiceError(f"{name}: timestep too small")
+def test_sweep_runs_from_the_middle_and_joins_its_halves(monkeypatch, tmp_path):
+    decks = []
+    sweep_patches(monkeypatch, decks, 0)
+    celsius, readings = trim.temperature_sweep(tmp_path, 3.3, LINEAR, -7, "trimmed")
+    assert len(decks) == 1 and ".option klu" in decks[0]
+    assert decks[0].index("dc temp 25 85 5") < decks[0].index("dc temp 20 -20 -5")
+    assert celsius == pytest.approx(np.arange(-20, 86, 5))
+    assert readings == pytest.approx(celsius, abs=1e-6)
+    joined = spice.table(tmp_path / "trimmed.txt", ["temp-sweep", *trim.OUTPUTS])
+    assert joined["temp-sweep"][0] == -20 and joined["temp-sweep"][-1] == 85
 
-    monkeypatch.setattr(spice, "run", fake_run)
-    monkeypatch.setattr(testbench, "header_lines", lambda: [])
-    monkeypatch.setattr(testbench, "top_cell", lambda: "")
+
+def test_failed_sweep_runs_again_on_sparse(monkeypatch, tmp_path):
+    decks = []
+    sweep_patches(monkeypatch, decks, 1)
+    celsius, readings = trim.temperature_sweep(tmp_path, 3.3, LINEAR, -7, "trimmed")
+    assert len(decks) == 2
+    assert ".option sparse" in decks[1] and "dc temp 25 85 5" in decks[1] and "dc temp 20 -20 -5" in decks[1]
+    assert readings == pytest.approx(celsius, abs=1e-6)
+
+
+def test_halves_failing_on_both_solvers_run_as_one_sweep(monkeypatch, tmp_path):
+    decks = []
+    sweep_patches(monkeypatch, decks, 2)
+    celsius, readings = trim.temperature_sweep(tmp_path, 3.3, LINEAR, -7, "trimmed")
+    assert len(decks) == 3
+    assert "dc temp -20 85 5" in decks[2] and ".option sparse" in decks[2] and "dc temp 25" not in decks[2]
+    assert trim.SWEEP_MINUTES * len(trim.TEMPERATURE_SWEEPS) < 30
+    assert celsius == pytest.approx(np.arange(-20, 86, 5))
+
+
+def test_sweep_failing_every_try_fails(monkeypatch, tmp_path):
+    decks = []
+    sweep_patches(monkeypatch, decks, 3)
     with pytest.raises(SpiceError):
-        trim.temperature_sweep(run, 3.3, LINEAR, -7, "trimmed")
+        trim.temperature_sweep(tmp_path, 3.3, LINEAR, -7, "trimmed")
+    assert len(decks) == 3
+
+
+def test_halves_that_miss_a_step_fail(monkeypatch, tmp_path):
+    decks = []
+    sweep_patches(monkeypatch, decks, 0, drop=(85.0,))
+    with pytest.raises(SpiceError):
+        trim.temperature_sweep(tmp_path, 3.3, LINEAR, -7, "trimmed")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_joined_halves_in_temperature_order_either_way(tmp_path, order):
+    halves = [np.arange(25, 86, 5.0), np.arange(20, -21, -5.0)]
+    for part, half in zip(order, halves):
+        sweep_table(tmp_path / f"sweep_{part}.txt", half)
+    trim.join_sweeps(tmp_path, "sweep", 2)
+    celsius, readings = trim.sweep_readings(tmp_path, "sweep", LINEAR)
+    assert np.all(np.diff(celsius) == 5)
+    assert readings == pytest.approx(celsius, abs=1e-6)
+
+
+def test_halves_with_a_step_twice_fail(tmp_path):
+    sweep_table(tmp_path / "sweep_0.txt", np.arange(20, 86, 5.0))
+    sweep_table(tmp_path / "sweep_1.txt", np.arange(20, -21, -5.0))
+    with pytest.raises(SpiceError):
+        trim.join_sweeps(tmp_path, "sweep", 2)
+
+
+def test_a_missing_half_fails(tmp_path):
+    sweep_table(tmp_path / "sweep_0.txt", np.arange(25, 86, 5.0))
+    with pytest.raises(SpiceError):
+        trim.join_sweeps(tmp_path, "sweep", 2)
 
 
 def test_path_pins_follow_the_codes():
