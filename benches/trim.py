@@ -13,13 +13,12 @@ OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
 # the junctions' initial voltages, which meets a NaN in an npn13G2's self-heating limiter, and gmin stepping then
 # decides the point. From -20 C or 85 C that stepping crawled past 8 minutes in some mismatch samples (slow_cold
 # sample 8 at code -6 from -20 C on Sparse, sample 20081 of ss_hbt_bcs_cold and both ff_wcs crossings from 85 C),
-# and KLU failed the point from -20 C in 6 of 65 sweeps. From the middle, Sparse converged in all six of those
-# cases and KLU in five. KLU runs first, since it is the faster (52 s for both halves at slow_cold, code 0, against
-# 61 s on Sparse and 86 s for the sweep from -20 C on Sparse); Sparse is the second try, and a deck that gives no
-# readings within SWEEP_MINUTES counts as failed. The last try is the whole sweep from -20 C, inside the sign-off's
-# 30 minutes for the whole bench.
-TEMPERATURE_SWEEPS = ((("dc temp 25 85 5", "dc temp 20 -20 -5"), "klu"),
-                      (("dc temp 25 85 5", "dc temp 20 -20 -5"), "sparse"),
+# and KLU failed the point from -20 C in 6 of 65 sweeps. From the middle, Sparse converged in all six of those cases;
+# KLU failed 12 of 66 sweeps of a whole CI run from the middle, most at the second half's first point. So Sparse
+# runs first and KLU second, and a deck that gives no readings within SWEEP_MINUTES counts as failed. The last try
+# is the whole sweep from -20 C, inside the sign-off's 30 minutes for the whole bench.
+TEMPERATURE_SWEEPS = ((("dc temp 25 85 5", "dc temp 20 -20 -5"), "sparse"),
+                      (("dc temp 25 85 5", "dc temp 20 -20 -5"), "klu"),
                       (("dc temp -20 85 5",), "sparse"))
 SWEEP_CELSIUS = np.arange(-20.0, 85.0 + 1.0, 5.0)
 SWEEP_MINUTES = 8
@@ -212,7 +211,7 @@ def join_sweeps(folder, name, parts):
 
 
 def temperature_sweep(folder, vdd, coefficients, code, name):
-    """The temperatures and readings of a sweep at one code, from the middle on KLU, then on Sparse, then as one
+    """The temperatures and readings of a sweep at one code, from the middle on Sparse, then on KLU, then as one
     sweep from -20 C, each try where the one before failed."""
     for attempt, (sweeps, solver) in enumerate(TEMPERATURE_SWEEPS):
         control = testbench.set_code(code)

@@ -220,7 +220,18 @@ Trim network and output buffer
   fast_hot against the 0.2 C limit (reach 10.93 C at slow_cold against 10 C). Fix: string unit l=2.09u, about
   0.103% of Rt, which splits the margin between the two rows.
 - **The transmission gates' PMOS barely conduct** at tap levels of 0.46 to 0.79 V, so the NMOS halves carry the
-  tap. No fix yet; an NMOS-only mux would halve the mux devices.
+  tap. With 10 mV across it at a 0.9 V tap a PMOS half passes 9e-11 A at ff and 85 C against 1.2 uA in its NMOS
+  (kit card, one device each). An NMOS-only mux was tried for what the halves cost: their 254 PSP instances are
+  about 40% of the circuit's, which sets the cost of every temperature step, and their wells at vdd lift the
+  unselected mux nodes during a supply ramp (Benches). On that cell (289 MOS in the trim cell against 543), one bench
+  at one corner with ``signoff sim``: trim at slow_cold code 2, 0.325 C after trim and -0.354 C before (0.327 C and
+  -0.354 C with the gates), 122 s against 161 s; sampling_settle 1.357 us at slow_cold (1.357 us); model_agreement
+  0.065 C at tt (0.068 C), 200 s against 289 s; and ptat_startup met in all 12 runs on 0.5 us steps, 41.7 to
+  51.0 us, with no stall at fast_hot, -20 C and the 1 ms ramp. But trim_range's Gray-order sweep of all 128 codes
+  at fast_hot failed at its first change of pin 3 (step 8) after gmin and source stepping and a transient operating
+  point (10 minutes), and the same deck with KLU failed at step 40; without noopiter or with itl2=200 it had not
+  ended after 400 s, where the sweep with the gates took 5 minutes under CI's load. Fix: none yet; the mux keeps
+  its transmission gates, and the NMOS-only mux waits for a code sweep that converges on it.
 
 Benches
 -------
@@ -332,12 +343,14 @@ Benches
   figures. An ``op`` of the same circuit at -20 C converged in 14 s on Sparse: the DC sweep's own first plain
   iteration, which noopiter does not skip, leaves gmin stepping worse off, and an ``op`` before the sweep did not
   help. Tried on the six failed cases, the sweep in two halves from the middle (25 to 85 C, then 20 to -20 C in the
-  same deck) converged in all six on Sparse and in five on KLU. Fix: the halves, on KLU first and Sparse second,
-  and the sweep from -20 C on Sparse as the last try. The halves are also faster: 52 s on KLU and 61 s on Sparse
-  for both at slow_cold, code 0, against 86 s for one sweep from -20 C on Sparse; KLU's one sweep from -20 C took
-  48 s. The readings are those of the sweep from -20 C within 0.0002 C (slow_cold: 0.32735 C after trim and
-  0.5415 C over the nominal sweep, against 0.32734 C and 0.54135 C), and a whole trim run at slow_cold took 137 s
-  (161 s with Sparse first) against 202 s. Most of what is left is the kit's: each temperature step costs about
+  same deck) converged in all six on Sparse and in five on KLU. The halves are also faster: 52 s on KLU and 61 s
+  on Sparse for both at slow_cold, code 0, against 86 s for one sweep from -20 C on Sparse; KLU's one sweep from
+  -20 C took 48 s. The readings are those of the sweep from -20 C within 0.0002 C (slow_cold: 0.32735 C after trim
+  and 0.5415 C over the nominal sweep, against 0.32734 C and 0.54135 C), and a whole trim run at slow_cold took
+  137 s on KLU first (161 s on Sparse first) against 202 s. With KLU first, the whole CI run on a fresh clone then
+  lost 12 of 66 KLU decks, most at the first point of the half from 20 C, each costing about 90 s before the retry
+  on Sparse. Fix: the halves on Sparse first, then on KLU, and the sweep from -20 C on Sparse as the last try.
+  Most of what is left is the kit's: each temperature step costs about
   2 s whatever the solver, since every sg13_hv MOS instance carries its own PSP model card and ngspice sets up
   each card and instance again at each temperature (perf on a sweep of the model bench: PSP's setup_model and
   setup_instance and the pow calls in them take about 45% of the run; 11 points took 22 s more than one, with

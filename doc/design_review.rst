@@ -317,7 +317,8 @@ findings 55 to 57.
        Q2 is now 256 Nx=1 units at four times Ipt through a P1 of sixteen units, which halves Q2's term at the
        same unit current and keeps Q1's Vbe, for 38.3 uA at tt; the core is redrawn for it
      - ``make model-samples`` on the extracted core as built: +1.488 + 4 x 1.135 = +6.03 C and -1.730 - 4 x 1.070
-       = -6.01 C (doc/model_samples.rst); the 100-seed trim record at both crossings (doc/trim_seeds.rst)
+       = -6.01 C (doc/model_samples.rst); the 100-seed trim record at both crossings on transistors, +1.515 + 4
+       x 1.079 = +5.83 C and -1.684 - 4 x 1.063 = -5.94 C (doc/trim_seeds.rst)
    * - A binding row has no figure: startup at fast_hot, -20 C and the 1 ms ramp stops with "timestep too small"
        at 0.67 V of supply, and vce_max is printed for a run that never started
      - serious
@@ -365,5 +366,6 @@ findings 55 to 57.
      - serious
      - no temperature sweep is coarser than 5 C: the trim bench keeps its 5 C sweeps and the model bench its 1 C
        sweeps
-     - benches/trim.py (TEMPERATURE_SWEEPS) and benches/model.py (SWEEPS)
+     - benches/trim.py (SWEEP_CELSIUS, which the joined halves of each sweep must give point for point) and
+       benches/model.py (SWEEPS)
 

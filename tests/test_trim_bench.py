@@ -326,7 +326,7 @@ def test_sweep_runs_from_the_middle_and_joins_its_halves(monkeypatch, tmp_path):
     decks = []
     sweep_patches(monkeypatch, decks, 0)
     celsius, readings = trim.temperature_sweep(tmp_path, 3.3, LINEAR, -7, "trimmed")
-    assert len(decks) == 1 and ".option klu" in decks[0]
+    assert len(decks) == 1 and ".option sparse" in decks[0]
     assert decks[0].index("dc temp 25 85 5") < decks[0].index("dc temp 20 -20 -5")
     assert celsius == pytest.approx(np.arange(-20, 86, 5))
     assert readings == pytest.approx(celsius, abs=1e-6)
@@ -334,12 +334,12 @@ def test_sweep_runs_from_the_middle_and_joins_its_halves(monkeypatch, tmp_path):
     assert joined["temp-sweep"][0] == -20 and joined["temp-sweep"][-1] == 85
 
 
-def test_failed_sweep_runs_again_on_sparse(monkeypatch, tmp_path):
+def test_failed_sweep_runs_again_on_klu(monkeypatch, tmp_path):
     decks = []
     sweep_patches(monkeypatch, decks, 1)
     celsius, readings = trim.temperature_sweep(tmp_path, 3.3, LINEAR, -7, "trimmed")
     assert len(decks) == 2
-    assert ".option sparse" in decks[1] and "dc temp 25 85 5" in decks[1] and "dc temp 20 -20 -5" in decks[1]
+    assert ".option klu" in decks[1] and "dc temp 25 85 5" in decks[1] and "dc temp 20 -20 -5" in decks[1]
     assert readings == pytest.approx(celsius, abs=1e-6)
 
 
