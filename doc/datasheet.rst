@@ -89,10 +89,12 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every row of the specification's limits file, from the whole sign-off run (``bash .ci/run`` on a fresh clone, which
-runs ``signoff run signoff/tsense.toml``). The core is the extracted netlist of the drawn core and every other block
-its schematic. "Typ" is the tt corner; "min" and "max" span the three corners and, where a row is sampled, 10 or 30
-fixed-seed mismatch samples. "Before trim" is the nominal code, "after trim" the code of the one-point trim at 27 C.
+Every row of the specification's limits file, from the whole sign-off run (``bash .ci/run`` on a fresh clone of
+commit 0d8d48a with an empty HOME, which runs ``signoff run signoff/tsense.toml``). The core is the extracted
+netlist of the drawn core and every other block its schematic. "Typ" is the tt corner at nominal matching (a range
+where the row has several runs there: both temperatures and ramps, or both outputs); "min" and "max" span the three
+corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Before trim" is the nominal code,
+"after trim" the code of the one-point trim at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -104,86 +106,86 @@ fixed-seed mismatch samples. "Before trim" is the nominal code, "after trim" the
      - Limit
      - Trim
    * - trimmed_error (C)
-     - 0.071
-     - 0.007
-     - 0.711
+     - 0.021
+     - 0.009
+     - 0.586
      - at most 2.0
      - after
    * - untrimmed_error at 27 C (C)
-     - -3.70
+     - -1.98
      - 0.001
-     - 1.50
+     - 2.08
      - -7 to 7
      - before
    * - untrimmed_error_stretch, -20 to 85 C (C)
-     - 0.11
-     - 0.007
-     - 4.04 (missed)
+     - 0.45
+     - 0.009
+     - 2.33
      - at most 3 (stretch)
      - before
    * - trim_span, each way (C)
      - 10.48
-     -
-     - 10.87
+     - 10.66
+     - 10.88
      - at least 10
      -
    * - trim_step (C)
      - 0.182
-     -
-     - 0.189
+     - 0.185
+     - 0.190
      - at most 0.2
      -
    * - supply_shift, 3.0 to 3.6 V (C)
      - 0.0002
-     -
-     - 0.0059
+     - 0.0005
+     - 0.0081
      - at most 0.5
      - before
    * - supply_current (uA)
      -
-     - 32.3
+     - 38.3
      -
      - at most 45
      -
    * - startup_settle (us)
-     - 18.6
-     -
-     - 53.4
+     - 21.2
+     - 27.4 to 56.6
+     - 58.1
      - at most 100
      - before
    * - vce_max of any npn13G2 (V)
      - 0.54
-     -
+     - 0.54 to 0.72
      - 0.72
      - at most 1.5
      -
    * - ptat_startup, ramps and release (us)
-     - 37.2
-     -
-     - 47.5
+     - 41.7
+     - 46.7 to 48.2
+     - 50.6
      - at most 100
      -
    * - sampling_settle, 2 pF switched in (us)
-     - 0.88
-     -
-     - 1.38
+     - 0.84
+     - 0.96 to 1.00
+     - 1.36
      - at most 2
      - before
    * - core_loop_pm (deg)
-     - 58.7
-     -
-     - 70.1
+     - 56.6
+     - 63.7
+     - 68.6
      - at least 45
      -
    * - buffer_pm, 2 pF (deg)
-     - 69.2
-     -
-     - 91.9
+     - 69.3
+     - 81.9 to 83.2
+     - 93.4
      - at least 60
      -
    * - ota_offset, sigma of 30 samples (mV)
      -
-     - 0.232
+     - 0.200
      -
      - at most 0.3
      -
@@ -194,9 +196,9 @@ fixed-seed mismatch samples. "Before trim" is the nominal code, "after trim" the
      - at least 1.8
      -
    * - model_agreement (C)
-     - 0.069
-     -
-     - 0.080
+     - 0.068
+     - 0.068
+     - 0.078
      - at most 0.3
      - both
 

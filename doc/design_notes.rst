@@ -355,6 +355,34 @@ Benches
   each card and instance again at each temperature (perf on a sweep of the model bench: PSP's setup_model and
   setup_instance and the pow calls in them take about 45% of the run; 11 points took 22 s more than one, with
   only 40 more Newton iterations).
+- **The whole CI run stays over 30 minutes and 3 core-hours.** On the core with Q2 as 256 units a fresh-clone run
+  of ``.ci/run`` (commit 3681034) was past 42 minutes when it was stopped. Three attempts since, each timed on a
+  fresh clone with an empty HOME on 8 cores or on the benches it touches:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Result
+     * - ``.option noopiter`` on the transistor trim decks, and the trim sweeps in two halves from the middle on
+         KLU first (commit 1fbc637)
+       - green, 44.8 minutes and 15,593 s of CPU; KLU lost 12 of 66 sweep decks, each about 90 s before the
+         retry on Sparse, and the trim bench's 33 runs took 6,867 s
+     * - the halves on Sparse first (commit 0d8d48a)
+       - green, 36.7 minutes and 13,127 s of CPU; no trim deck needed a retry, and the trim bench's 33 runs took
+         6,033 s under CI's load (161 s alone at slow_cold)
+     * - the NMOS-only trim mux (Trim network and output buffer)
+       - a trim run at slow_cold in 122 s against 161 s and the model bench at tt in 200 s against 289 s, and
+         ptat_startup on 0.5 us steps with no stall, but trim_range's code sweep at fast_hot failed; not kept
+
+  Cause: the run is CPU-bound. In the final run the tsense configuration's runs add to 12,950 s (trim 6,033 s,
+  the model bench and its planted fault 2,385 s, ptat_startup, startup and the start-up fault 2,803 s, trim_range
+  633 s, the rest 1,096 s), crossed.toml took 1,206 s and core.toml 53 s. Each temperature step costs about 2 s in
+  the kit's per-instance PSP set-up (above), and the trim and model benches step the temperature 44 and 106 times
+  a sweep. The sign-off starts the runs in the order of the specification's rows, so the model bench, whose runs
+  are the longest (5 to 11 minutes), starts last and its planted fault after it. Fix: none yet; signoff/pending
+  (ci-time) holds the figures. The levers left are the NMOS-only mux once a code sweep converges on it, and fewer
+  fresh operating points a trim run.
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.

@@ -64,50 +64,46 @@ sweeps; the largest difference of their readings is the model_agreement row.
 
 ## Results
 
-The figures below come from the last whole sign-off run on the present design (`bash .ci/run` on a fresh clone of
-commit ec44fea with an empty HOME, run while designing). The core is the extracted netlist of the drawn core
-(`parasitics = "c"`); every other block is its schematic with junction areas and estimated wire loads. The corners
-are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C);
-sampled rows use 10 or 30 fixed-seed mismatch samples. "Before trim" is the nominal code (all pins low), "after
-trim" the code of the one-point trim at 27 C. The sign-off tool prints "met on the schematic" for these rows,
-because every block but the core is a schematic.
+The figures below come from the last whole CI run (`bash .ci/run` on a fresh clone of commit 0d8d48a with an empty
+HOME, on 8 cores). It ended green, with SIGNOFF PASS for signoff/tsense.toml, signoff/core.toml and
+signoff/crossed.toml, in 36.7 minutes of wall time and 13,127 s of CPU (3.65 core-hours). That misses the design
+targets of 30 minutes and 3 core-hours (signoff/pending, ci-time; doc/design_notes.rst, Benches). On a machine with
+2 cores the same CPU comes to about 1.8 hours of CI's 2-hour limit.
 
-That run missed three rows, and it was stopped during its planted faults. startup_settle and vce_max lost 2 of 12
-runs and ptat_startup 2 of 12 to the KLU solver of the power-up decks, and model_agreement read 1.00 C at fast_hot,
-because the model's unit run drove Q1's new units at four times their current (doc/design_notes.rst). Both causes
-are fixed in the commits after it: the power-up decks are back on Sparse 1.3 and the unit drives scale with the
-instance count. Those rows were rerun by hand at their failing cases only (below); the whole CI run of the final
-commit was not made in this work.
+The core is the extracted netlist of the drawn core (`parasitics = "c"`); every other block is its schematic with
+junction areas and estimated wire loads. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT,
+3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); sampled rows use 10 or 30 fixed-seed mismatch samples.
+"Before trim" is the nominal code (all pins low), "after trim" the code of the one-point trim at 27 C. The sign-off
+tool prints "met on the schematic" for these rows, because every block but the core is a schematic.
 
 | Row | Limit | Worst | Where | Trim |
 |---|---|---|---|---|
-| trimmed_error | at most 2.0 C | 0.66 C | fast_hot sample 7 | after |
+| trimmed_error | at most 2.0 C | 0.586 C | slow_cold sample 10 | after |
 | trimmed_error_tt | at most 2.0 C | 0.009 C | tt | after |
-| trimmed_error_corners | at most 2.0 C | 0.33 C | slow_cold | after |
-| untrimmed_error | -7 to 7 C | 2.47 C | fast_hot sample 8 | before |
-| untrimmed_error_stretch (stretch) | at most 3 C | 2.63 C | fast_hot sample 8 | before |
+| trimmed_error_corners | at most 2.0 C | 0.327 C | slow_cold | after |
+| untrimmed_error | -7 to 7 C | +2.08 C | fast_hot sample 4 | before |
+| untrimmed_error_stretch (stretch) | at most 3 C | 2.33 C | fast_hot sample 4 | before |
 | trim_span | at least 10 C | 10.48 C | slow_cold | |
 | trim_step | at most 0.2 C | 0.190 C | fast_hot | |
 | supply_shift | at most 0.5 C | 0.008 C | fast_hot | before |
-| supply_current | at most 45 uA | 32.3 uA | tt | |
-| startup_settle | at most 100 us | not measured (2 of 12 runs lost) | | before |
-| vce_max | at most 1.5 V | not measured (2 of 12 runs lost) | | |
-| ptat_startup | at most 100 us | not measured (2 of 12 runs lost) | | |
+| supply_current | at most 45 uA | 38.3 uA | tt | |
+| startup_settle | at most 100 us | 58.1 us | fast_hot, 85 C, 10 us ramp | before |
+| vce_max | at most 1.5 V | 0.724 V | fast_hot, -20 C, 10 us ramp | |
+| ptat_startup | at most 100 us | 50.6 us | fast_hot, -20 C, 10 us ramp | |
 | sampling_settle | at most 2 us | 1.36 us | slow_cold | before |
-| core_loop_pm | at least 45 deg | 58.7 deg | fast_hot | |
+| core_loop_pm | at least 45 deg | 56.6 deg | fast_hot | |
 | buffer_pm | at least 60 deg | 69.3 deg | fast_hot | |
-| ota_offset | sigma at most 0.3 mV | 0.254 mV | tt, 30 samples | |
+| ota_offset | sigma at most 0.3 mV | 0.200 mV | tt, 30 samples | |
 | vb_spread_ratio (stretch) | at least 1.8 | 1.96 | tt, HBT typ, bcs and wcs | |
-| model_agreement | at most 0.3 C | 1.00 C, missed | fast_hot | both |
+| model_agreement | at most 0.3 C | 0.078 C | fast_hot | both |
 
-Reruns by hand after the fixes (`signoff sim signoff/tsense.toml`, same netlists): model_agreement 0.068 C at tt
-and 0.078 C at fast_hot; ptat_startup met in all 12 runs, 37.3 to 47.5 us (worst slow_cold, -20 C, 10 us ramp);
-startup_settle and vce_max met in 11 of 12 runs (worst 48.2 us and 0.72 V at fast_hot, -20 C, 10 us), while the
-twelfth (fast_hot, -20 C, 1 ms ramp) stops with "timestep too small" in an npn13G2 with chgtol at 1e-16 or 1e-17;
-those two rows stand in signoff/pending. slow_cold was not rerun for model_agreement.
-
-In the same run `signoff run signoff/core.toml` ended SIGNOFF PASS in 44 s (DRC clean, LVS matched, the centroid
-fault caught), and `signoff run signoff/crossed.toml` ended SIGNOFF PASS in 8.7 minutes:
+All 12 start-up and all 12 ptat_startup runs gave figures. The power-up decks run on KLU, and ptat_startup takes its
+DC reference point before the transient on Sparse from each source's final dc value. The trim bench's decks set
+`noopiter`, and each temperature sweep runs as two halves from 25 C outward, on Sparse and then on KLU where one
+fails; no deck of this run needed the second try. The planted faults were caught: the start-up kick (by
+ptat_startup, 12 of 12 runs without a figure), the Rf unit (by model_agreement, 1.44 C at fast_hot) and, in
+core.toml, the centroid fault. The same run of `signoff run signoff/core.toml` took 1.1 minutes (DRC clean, LVS
+matched), and `signoff run signoff/crossed.toml` 13.2 minutes:
 
 | Row of signoff/crossed.toml | Limit | ss_hbt_bcs_cold | ff_hbt_wcs_hot |
 |---|---|---|---|
@@ -115,22 +111,38 @@ fault caught), and `signoff run signoff/crossed.toml` ended SIGNOFF PASS in 8.7 
 | untrimmed_error at 27 C (before trim) | -7 to 7 C | +1.52 C | -1.68 C |
 | trim_span | at least 10 C | 10.48 C | 10.87 C |
 | trim_step | at most 0.2 C | 0.182 C | 0.189 C |
+| sampling_settle | at most 2 us | 1.35 us | 0.98 us |
 
-The margin before trim at the crossed corners (the untrimmed reading at nominal matching plus four sigma, design
-target within 7 C) is not yet recorded for the present sizes: `make model-samples` and `make trim-seeds` were not
-run on them (signoff/pending). The records in doc/ (model samples, error budget, trim seeds, crossings, Qd
-sensitivity, noise, buffer loads) and the datasheet still hold the runs on the earlier core, before Q1 was split,
-the rhigh unit enlarged and the buffers resized.
+The margin before trim at the crossed corners is the untrimmed reading at 27 C at nominal matching plus four sigma of
+the mismatch samples, with a design target within 7 C (6.3 C on the model, which leaves room for the 7%
+uncertainty of a sigma from 100 seeds). The model's figures come from `make model-samples` (1000 samples a corner,
+doc/model_samples.rst) and the transistors' from `make trim-seeds` (100 seeds a crossed corner of another draw than
+the sign-off's, doc/trim_seeds.rst), both on the extracted core as built here; all figures are before trim:
+
+| Crossed corner | Nominal reading, model | Sigma, model | Nominal + 4 sigma, model | Nominal reading, transistors | Sigma, 100 seeds | Nominal + 4 sigma, transistors |
+|---|---|---|---|---|---|---|
+| ss_hbt_bcs_cold | +1.488 C | 1.135 C | +6.03 C | +1.515 C | 1.079 C | +5.83 C |
+| ff_hbt_wcs_hot | -1.730 C | 1.070 C | -6.01 C | -1.684 C | 1.063 C | -5.94 C |
+
+The 100 seeds also give a trimmed error of at most 0.843 C and an untrimmed error of at most +3.87 C at 27 C; the
+stretch row (the whole nominal sweep within 3 C) is missed by 19 and 20 of the 100 seeds at the two crossings
+(worst 4.10 C), and it gates nothing.
+
+Records on the present core: model samples, trim seeds and the Qd sensitivity record (doc/qd_sensitivity.rst: 55
+of 56 cases within 2.0 C after trim, the doubled IBENP case at ss_hbt_bcs_cold sample 9 at 2.030 C, in
+signoff/pending). The error budget and the crossings record were not rerun on it (signoff/pending); the noise,
+buffer-load and Vbe-range records and the plots hold runs on earlier cores.
 
 Our layout check in the same run: LU.b worst 11.8 um against 20 um, every matched group's centroid offset
-0.000 um, and on the extracted netlist 256 x nx=2 on ve, 64 x nx=1 on va, 4 x nx=1 on vb, 48 x nx=8 on qd and
-4 PMOS lines each on s1, s2 and s4, one instance line a device, as in the schematic.
+0.000 um, and on the extracted netlist 256 x nx=2 on ve, 256 x nx=1 on va, 4 x nx=1 on vb, 48 x nx=8 on qd,
+107 x nx=2 dummies on vss, and 16, 4 and 4 PMOS lines on s1, s2 and s4, one instance line a device, as in the
+schematic.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the design against the specification. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
-reason, and SIGNOFF FAIL means that something failed that is not listed. Two configurations are run:
+reason, and SIGNOFF FAIL means that something failed that is not listed. Three configurations are run:
 
 | Configuration | Kind | Judges |
 |---|---|---|
@@ -140,8 +152,8 @@ reason, and SIGNOFF FAIL means that something failed that is not listed. Two con
 
 The IP holds no synthesised logic: the static trim code is decoded by the transistor mux of the trim cell, so the
 specification's logic checks (logic, Liberty, timing arcs) have nothing to judge and are reported as not
-applicable. Stretch rows are printed and gate nothing; the one that is missed (untrimmed_error_stretch) stands in
-`signoff/pending` with its figure.
+applicable. Stretch rows are printed and gate nothing; both are met in the last whole run, and a stretch row
+that is missed stands in `signoff/pending` with its figure.
 
 Our own layout check (`make layout-check`, `layout/check.py`) measures LU.b, the wide-metal spacing rules, the
 centroid of each matched group (Q1 against Q2, Q3 and Qd, and P1 against P2 and P4) from the drawn shapes and
