@@ -5,7 +5,7 @@ import numpy as np
 from benches import trim, vb_spread
 from tsense import spice, testbench
 
-# From the hot end, where the first operating point converges fastest, as in the trim bench
+# From the hot end, where the first operating point converged fastest when the trim bench still swept from there
 SWEEP = "dc temp 85 -20 -5"
 ENDS = (-20.0, 85.0)
 OUTPUTS = ["v(vb_with)", "v(vb_open)", "v(xwith.vr)", "v(xwith.ve)", "v(xopen.vr)", "v(xopen.ve)"]

@@ -21,9 +21,10 @@ at nominal matching, then ``signoff sim benches/crossings.toml trim --corner ss_
 --samples 100 --seed 2``. It took 86 minutes of wall time on six cores of a machine shared with other runs.
 199 of the 200 runs gave figures. Sample 20081 at ss_hbt_bcs_cold gave none: both of its sweeps from 85 C
 stalled in gmin stepping, and the sign-off stopped the run at 30 minutes, so the record stopped without writing
-its table (design notes, Benches). The trim bench now starts its sweeps at -20 C, and sample 20081 was rerun
-alone with it, on the same header and netlist that the sign-off wrote for that sample (``python3 -m benches.trim``
-with SIGNOFF_HEADER and SIGNOFF_NETLIST set to them, 203 s): code -4, 0.523 C after trim, +0.618 C before trim at
+its table (design notes, Benches). The trim bench was then changed to start its sweeps at -20 C (it now runs
+each sweep in two halves from 25 C outward), and sample 20081 was rerun alone with the -20 C order, on
+the same header and netlist that the sign-off wrote for that sample (``python3 -m benches.trim`` with
+SIGNOFF_HEADER and SIGNOFF_NETLIST set to them, 203 s): code -4, 0.523 C after trim, +0.618 C before trim at
 27 C, 1.216 C over the nominal sweep. The tables below are the 199 runs and that rerun, put together by the
 functions of ``tsense/seeds.py`` by hand. The other 199 ran with the bench's earlier sweep order, which moves no
 figure where both orders converge.
