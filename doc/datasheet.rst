@@ -210,7 +210,7 @@ Over 1000 mismatch samples a corner the model gives the distributions in ``doc/m
 transistors' own 100-seed run at the two crossed corners (ss_hbt_bcs_cold and ff_hbt_wcs_hot) is in
 ``doc/trim_seeds.rst`` (extracted core): trimmed error worst 0.843 C, untrimmed error worst +3.87 C at 27 C, and
 the untrimmed reading at nominal matching plus four sigma 5.83 C and 5.94 C against 7 C. ``doc/error_budget.rst``
-splits the error into its shares (model, on the core before Q2 became 256 units).
+splits the error into its shares (model, on the core as built).
 
 Noise
 -----

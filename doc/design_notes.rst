@@ -36,7 +36,7 @@ Core and PTAT resistor
   Qd's n = 2 current and about half of Icd, so it changes the curvature of VB, which the one-point trim cannot
   remove, and its shift adds to the one that the sample and the corner already give at 85 C. We weighed Qd's size on
   the model in exploratory runs on the earlier core's cards, which were not kept as a record (``make budget`` now
-  writes the same comparison as its Qd table, and has not yet been run on the present sizes). A smaller Qd lowers
+  writes the same comparison as its Qd table). A smaller Qd lowers
   the IBENP term, but it raises the trimmed error that the kit's own card leaves at the ss crossing and the
   untrimmed shift at both crossings, so 36 instances gained little at the ss crossing where 24 cost the margin
   before trim. Qd stays at 48 Nx=8.
@@ -52,10 +52,13 @@ Core and PTAT resistor
      crossings, nominal matching and sample 9 (doc/qd_sensitivity.rst): 55 of 56 cases within 2.0 C, and
      ss_hbt_bcs_cold sample 9 with IBENP doubled at 2.030 C (code -17, +3.01 C before trim).
 
-  The lever left is Qd's size now that the margin has room: the model puts the ss crossing at +6.03 C against
-  the 6.3 C aim, and the earlier core's cards price 36 instances at about +0.13 C of untrimmed shift there. That
-  change redraws the core's Qd rows and reruns the model samples and both records; it was not made in this work,
-  and signoff/pending holds the miss.
+  The lever left is Qd's size. ``make budget`` on the present core (doc/error_budget.rst, Qd table, the model's
+  cards of the core as built, 100 samples a corner) puts the worst trimmed error with IBENP doubled at 2.44 C at
+  ss_hbt_bcs_cold and 2.53 C at slow_cold with 48 instances, 2.24 C and 1.91 C with 36, and 1.86 C and 1.54 C with
+  24, while the untrimmed reading at nominal matching at ss_hbt_bcs_cold rises from +1.522 C to +1.648 C (36) and
+  +1.801 C (24). Only 24 instances clear 2.0 C there, and its +0.28 C of shift would take the ss crossing from
+  +6.03 C to about +6.31 C on the model, at the 6.3 C aim. That change redraws the core's Qd rows and reruns the
+  model samples and both records; it was not made in this work, and signoff/pending holds the miss.
 
 Margin before trim
 ------------------

@@ -20,8 +20,9 @@ We split two kinds of share:
 
 Each share is given for the error before trim at 27 C (nominal code) and for the signed error after the one-point
 trim at both ends of the range, where the trimmed error is largest. The run is ``make budget``, after
-``make model-samples``, on the present sizes (Q1 as 256 Nx=2 instances, Q2 as 64 Nx=1, the 4u x 6.3u rhigh unit,
-the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 minutes.
+``make model-samples``, on the present sizes (Q1 as 256 Nx=2 instances, Q2 as 256 Nx=1 at four times Ipt through
+a P1 of sixteen units, the 4u x 6.3u rhigh unit, the 90/2 buffer pair and the OTA with 12 pair instances a side),
+with the model's cards from the model bench on the extracted core as built. It took 4.2 minutes.
 
 .. TABLE FROM THE RUN
 
@@ -60,44 +61,44 @@ the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 min
      - +0.000
    * - HBT area mismatch
      - tt
-     - sigma 1.018
-     - sigma 0.062
-     - sigma 0.077
+     - sigma 0.734
+     - sigma 0.057
+     - sigma 0.078
    * - mirror mismatch
      - tt
-     - sigma 0.306
-     - sigma 0.050
-     - sigma 0.053
+     - sigma 0.325
+     - sigma 0.047
+     - sigma 0.051
    * - resistor mismatch
      - tt
-     - sigma 0.304
-     - sigma 0.049
+     - sigma 0.307
+     - sigma 0.048
      - sigma 0.052
    * - OTA offset
      - tt
-     - sigma 0.673
-     - sigma 0.146
-     - sigma 0.139
+     - sigma 0.621
+     - sigma 0.137
+     - sigma 0.130
    * - vb buffer offset
      - tt
-     - sigma 0.150
+     - sigma 0.146
      - sigma 0.049
      - sigma 0.057
    * - vptat buffer offset
      - tt
-     - sigma 0.151
-     - sigma 0.053
-     - sigma 0.059
+     - sigma 0.165
+     - sigma 0.058
+     - sigma 0.056
    * - sum of systematic shares; root sum of squares of the random ones
      - tt
-     - -0.034; sigma 1.312
-     - -0.005; sigma 0.187
-     - -0.059; sigma 0.194
+     - -0.034; sigma 1.083
+     - -0.005; sigma 0.180
+     - -0.059; sigma 0.186
    * - whole model at the corner; sigma of all sources drawn together
      - tt
-     - -0.034; sigma 1.345
-     - -0.005; sigma 0.160
-     - -0.059; sigma 0.159
+     - -0.034; sigma 1.091
+     - -0.005; sigma 0.146
+     - -0.059; sigma 0.144
    * - curvature and typical residual
      - slow_cold
      - -0.034
@@ -125,44 +126,44 @@ the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 min
      - -0.007
    * - HBT area mismatch
      - slow_cold
-     - sigma 1.078
-     - sigma 0.061
-     - sigma 0.079
+     - sigma 0.688
+     - sigma 0.058
+     - sigma 0.075
    * - mirror mismatch
      - slow_cold
-     - sigma 0.360
-     - sigma 0.047
-     - sigma 0.051
+     - sigma 0.351
+     - sigma 0.046
+     - sigma 0.050
    * - resistor mismatch
      - slow_cold
-     - sigma 0.332
-     - sigma 0.048
+     - sigma 0.330
+     - sigma 0.047
      - sigma 0.051
    * - OTA offset
      - slow_cold
-     - sigma 0.634
-     - sigma 0.138
-     - sigma 0.135
+     - sigma 0.583
+     - sigma 0.134
+     - sigma 0.121
    * - vb buffer offset
      - slow_cold
-     - sigma 0.159
-     - sigma 0.048
-     - sigma 0.055
+     - sigma 0.155
+     - sigma 0.049
+     - sigma 0.054
    * - vptat buffer offset
      - slow_cold
-     - sigma 0.183
-     - sigma 0.060
-     - sigma 0.057
+     - sigma 0.182
+     - sigma 0.059
+     - sigma 0.058
    * - sum of systematic shares; root sum of squares of the random ones
      - slow_cold
-     - -0.397; sigma 1.365
-     - -0.224; sigma 0.183
-     - +0.256; sigma 0.189
+     - -0.397; sigma 1.050
+     - -0.224; sigma 0.178
+     - +0.256; sigma 0.178
    * - whole model at the corner; sigma of all sources drawn together
      - slow_cold
-     - -0.397; sigma 1.320
-     - -0.224; sigma 0.150
-     - +0.256; sigma 0.154
+     - -0.397; sigma 1.031
+     - -0.224; sigma 0.136
+     - +0.256; sigma 0.143
    * - curvature and typical residual
      - fast_hot
      - -0.034
@@ -190,44 +191,44 @@ the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 min
      - -0.009
    * - HBT area mismatch
      - fast_hot
-     - sigma 1.066
-     - sigma 0.065
-     - sigma 0.084
+     - sigma 0.715
+     - sigma 0.064
+     - sigma 0.078
    * - mirror mismatch
      - fast_hot
-     - sigma 0.298
+     - sigma 0.281
+     - sigma 0.049
      - sigma 0.050
-     - sigma 0.052
    * - resistor mismatch
      - fast_hot
-     - sigma 0.323
+     - sigma 0.341
      - sigma 0.051
-     - sigma 0.054
+     - sigma 0.053
    * - OTA offset
      - fast_hot
-     - sigma 0.688
-     - sigma 0.144
-     - sigma 0.146
+     - sigma 0.640
+     - sigma 0.141
+     - sigma 0.130
    * - vb buffer offset
      - fast_hot
-     - sigma 0.156
-     - sigma 0.054
-     - sigma 0.056
+     - sigma 0.153
+     - sigma 0.049
+     - sigma 0.057
    * - vptat buffer offset
      - fast_hot
-     - sigma 0.177
-     - sigma 0.060
+     - sigma 0.160
+     - sigma 0.057
      - sigma 0.060
    * - sum of systematic shares; root sum of squares of the random ones
      - fast_hot
-     - +0.173; sigma 1.364
-     - +0.216; sigma 0.191
-     - -0.371; sigma 0.202
+     - +0.173; sigma 1.079
+     - +0.216; sigma 0.186
+     - -0.371; sigma 0.188
    * - whole model at the corner; sigma of all sources drawn together
      - fast_hot
-     - +0.173; sigma 1.290
-     - +0.216; sigma 0.157
-     - -0.371; sigma 0.157
+     - +0.173; sigma 1.100
+     - +0.216; sigma 0.148
+     - -0.371; sigma 0.147
    * - curvature and typical residual
      - ss_hbt_bcs_cold
      - -0.034
@@ -255,44 +256,44 @@ the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 min
      - +0.006
    * - HBT area mismatch
      - ss_hbt_bcs_cold
-     - sigma 1.121
-     - sigma 0.065
-     - sigma 0.088
+     - sigma 0.737
+     - sigma 0.062
+     - sigma 0.084
    * - mirror mismatch
      - ss_hbt_bcs_cold
-     - sigma 0.353
-     - sigma 0.049
+     - sigma 0.342
+     - sigma 0.048
      - sigma 0.051
    * - resistor mismatch
      - ss_hbt_bcs_cold
-     - sigma 0.314
-     - sigma 0.048
-     - sigma 0.051
+     - sigma 0.344
+     - sigma 0.046
+     - sigma 0.049
    * - OTA offset
      - ss_hbt_bcs_cold
-     - sigma 0.666
-     - sigma 0.145
-     - sigma 0.141
+     - sigma 0.655
+     - sigma 0.146
+     - sigma 0.134
    * - vb buffer offset
      - ss_hbt_bcs_cold
-     - sigma 0.151
-     - sigma 0.051
-     - sigma 0.056
+     - sigma 0.157
+     - sigma 0.050
+     - sigma 0.057
    * - vptat buffer offset
      - ss_hbt_bcs_cold
-     - sigma 0.170
-     - sigma 0.059
-     - sigma 0.060
+     - sigma 0.162
+     - sigma 0.057
+     - sigma 0.057
    * - sum of systematic shares; root sum of squares of the random ones
      - ss_hbt_bcs_cold
-     - +1.488; sigma 1.405
-     - -0.305; sigma 0.190
-     - +0.354; sigma 0.198
+     - +1.488; sigma 1.121
+     - -0.305; sigma 0.188
+     - +0.354; sigma 0.191
    * - whole model at the corner; sigma of all sources drawn together
      - ss_hbt_bcs_cold
-     - +1.488; sigma 1.377
-     - -0.305; sigma 0.164
-     - +0.354; sigma 0.166
+     - +1.488; sigma 1.093
+     - -0.305; sigma 0.163
+     - +0.354; sigma 0.162
    * - curvature and typical residual
      - ff_hbt_wcs_hot
      - -0.034
@@ -320,44 +321,44 @@ the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 min
      - +0.011
    * - HBT area mismatch
      - ff_hbt_wcs_hot
-     - sigma 1.085
+     - sigma 0.729
      - sigma 0.059
-     - sigma 0.081
+     - sigma 0.076
    * - mirror mismatch
      - ff_hbt_wcs_hot
-     - sigma 0.325
-     - sigma 0.050
-     - sigma 0.054
-   * - resistor mismatch
-     - ff_hbt_wcs_hot
-     - sigma 0.299
+     - sigma 0.320
      - sigma 0.049
      - sigma 0.051
+   * - resistor mismatch
+     - ff_hbt_wcs_hot
+     - sigma 0.295
+     - sigma 0.049
+     - sigma 0.052
    * - OTA offset
      - ff_hbt_wcs_hot
-     - sigma 0.581
+     - sigma 0.593
      - sigma 0.129
-     - sigma 0.122
+     - sigma 0.125
    * - vb buffer offset
      - ff_hbt_wcs_hot
-     - sigma 0.158
+     - sigma 0.155
      - sigma 0.050
-     - sigma 0.061
+     - sigma 0.057
    * - vptat buffer offset
      - ff_hbt_wcs_hot
-     - sigma 0.178
-     - sigma 0.059
+     - sigma 0.171
+     - sigma 0.058
      - sigma 0.058
    * - sum of systematic shares; root sum of squares of the random ones
      - ff_hbt_wcs_hot
-     - -1.730; sigma 1.329
-     - +0.343; sigma 0.176
-     - -0.432; sigma 0.185
+     - -1.730; sigma 1.061
+     - +0.343; sigma 0.175
+     - -0.432; sigma 0.182
    * - whole model at the corner; sigma of all sources drawn together
      - ff_hbt_wcs_hot
-     - -1.730; sigma 1.318
-     - +0.343; sigma 0.137
-     - -0.432; sigma 0.143
+     - -1.730; sigma 1.072
+     - +0.343; sigma 0.140
+     - -0.432; sigma 0.138
 
 .. list-table::
    :header-rows: 1
@@ -369,46 +370,46 @@ the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 min
      - Stretch yield
      - All 30 pass
    * - as built
-     - 1.318
-     - 7.00
-     - 5.71
-     - 73.0%
-     - 0.0%
+     - 1.072
+     - 6.02
+     - 5.31
+     - 81.6%
+     - 0.2%
    * - rppd units of 4 times the area
-     - 1.296
-     - 6.91
-     - 5.84
-     - 74.8%
-     - 0.0%
+     - 1.044
+     - 5.91
+     - 5.15
+     - 81.4%
+     - 0.2%
    * - OTA pair and load of twice the area
-     - 1.253
-     - 6.74
-     - 5.62
-     - 73.6%
-     - 0.0%
+     - 0.980
+     - 5.65
+     - 5.08
+     - 83.6%
+     - 0.5%
    * - mirror units of twice the area
-     - 1.299
-     - 6.93
-     - 5.61
-     - 74.0%
-     - 0.0%
+     - 1.051
+     - 5.93
+     - 5.37
+     - 82.0%
+     - 0.3%
    * - Q1 as 512 instances of Nx=1
-     - 1.378
-     - 7.24
-     - 6.23
-     - 71.2%
-     - 0.0%
+     - 1.016
+     - 5.79
+     - 5.05
+     - 80.4%
+     - 0.1%
    * - Q1 as 512 and Q2 as 128 instances at twice their current
-     - 1.111
-     - 6.17
-     - 4.87
-     - 77.8%
+     - 1.117
+     - 6.20
+     - 5.44
+     - 78.2%
      - 0.1%
    * - all of the above
-     - 0.965
-     - 5.59
-     - 4.60
-     - 78.8%
+     - 0.977
+     - 5.64
+     - 5.23
+     - 79.4%
      - 0.1%
 
 .. list-table::
@@ -425,108 +426,108 @@ the 90/2 buffer pair and the OTA with 12 pair instances a side). It took 6.1 min
      - x1
      - -0.856
      - 0.103
-     - 0.472
+     - 0.583
    * - 24
      - slow_cold
      - x2
      - +0.616
      - 0.983
-     - 1.562
+     - 1.538
    * - 24
      - ss_hbt_bcs_cold
      - x1
      - +1.801
      - 0.626
-     - 1.063
+     - 1.069
    * - 24
      - ss_hbt_bcs_cold
      - x2
      - +3.003
      - 1.453
-     - 1.853
+     - 1.858
    * - 36
      - slow_cold
      - x1
      - -0.585
      - 0.183
-     - 0.752
+     - 0.582
    * - 36
      - slow_cold
      - x2
      - +1.483
      - 1.463
-     - 2.052
+     - 1.914
    * - 36
      - ss_hbt_bcs_cold
      - x1
      - +1.648
      - 0.579
-     - 0.893
+     - 0.939
    * - 36
      - ss_hbt_bcs_cold
      - x2
      - +3.380
      - 1.758
-     - 2.071
+     - 2.238
    * - 48
      - slow_cold
      - x1
      - -0.364
      - 0.309
-     - 0.647
+     - 0.959
    * - 48
      - slow_cold
      - x2
      - +2.226
      - 1.890
-     - 2.247
+     - 2.533
    * - 48
      - ss_hbt_bcs_cold
      - x1
      - +1.522
      - 0.407
-     - 0.817
+     - 0.999
    * - 48
      - ss_hbt_bcs_cold
      - x2
      - +3.739
      - 1.848
-     - 2.326
+     - 2.439
 
 .. END OF TABLE
 
 Reading the budget
 ------------------
 
-- Before trim, the HBT area mismatch of Q1 against Q2 is the largest share at every corner (sigma 1.02 to 1.12 C),
-  then the OTA's offset (0.58 to 0.69 C), the mirror (0.30 to 0.36 C), the resistor mismatch (0.30 to 0.33 C) and
-  each buffer's offset (0.15 to 0.18 C). The HBT corners and the resistor corners move the reading by about 1 C
+- Before trim, the HBT area mismatch of Q1 against Q2 is the largest share at every corner (sigma 0.69 to 0.74 C,
+  against 1.02 to 1.12 C with Q2 as 64 units), then the OTA's offset (0.58 to 0.66 C), the mirror (0.28 to 0.35 C),
+  the resistor mismatch (0.30 to 0.34 C) and each buffer's offset (0.15 to 0.18 C). The HBT corners and the resistor corners move the reading by about 1 C
   and 0.7 C. Where they are tied, as in the limits file, they cancel to within 0.4 C. At the crossed corners they
   add, to +1.488 C at ss_hbt_bcs_cold and -1.730 C at ff_hbt_wcs_hot.
 - After trim, the resistor corners (Rf/Rpt drifting with temperature) are the largest systematic share (0.26 to
   0.37 C at the ends) and the OTA's offset the largest random one (sigma 0.12 to 0.15 C). Every share is small
   against the 2.0 C limit.
-- Before trim, the random shares add up to within 6% of the sigma with every source drawn together, so the
+- Before trim, the random shares add up to within 3% of the sigma with every source drawn together, so the
   sources are nearly independent. After trim, each share also carries the rounding of the trim step (about 0.05 C
-  sigma, the floor of the smaller shares), so their root sum is 16 to 29% above the sigma drawn together. The
+  sigma, the floor of the smaller shares), so their root sum is 15 to 32% above the sigma drawn together. The
   typical card's own residual (0.034 C at 27 C, 0.059 C at 85 C) is the model's, and is larger than the
-  transistors' 0.007 C because the model agrees with them to 0.07 C at tt.
+  transistors' 0.009 C because the model agrees with them to 0.07 C at tt.
 
 The second table weighs design options for the untrimmed stretch row (3 C over the whole range before trim) on the
 model at ff_hbt_wcs_hot, each by scaling the sigma of its source as its area or count would (none of them is
-built). At that crossing the nominal reading is already 1.73 C off at 27 C before trim, so about three samples in
-four meet 3 C whatever the option (73% as built, 79% with all of them). There the corner's systematic shift, not
-the matching, decides the row.
+built). At that crossing the nominal reading is already 1.73 C off at 27 C before trim, so about four samples in
+five meet 3 C whatever the option (81.6% as built, 78.2% to 83.6% with the options). There the corner's systematic
+shift, not the matching, decides the row.
 
 Sizing for the margin before trim
 ---------------------------------
 
 The target is the untrimmed reading at 27 C at nominal matching plus four sigma of the model's 1000 samples, within
-6.3 C at both crossed corners. As built, ``make model-samples`` gives +1.488 + 4 x 1.377 = +7.00 C at
-ss_hbt_bcs_cold and -1.730 - 4 x 1.325 = -7.03 C at ff_hbt_wcs_hot. At 6.3 C the sigma must come down to 1.20 C at
-the ss crossing and 1.14 C at the ff crossing. By the shares above, only the HBT pair (1.09 to 1.12 C) and the OTA
-(0.58 to 0.67 C) are large enough to give that. The mirror, the resistors and the buffers together come to about
-0.5 C, and halving all of their variances gains about 0.05 C of sigma.
+6.3 C at both crossed corners. On the core before option d3 was built, ``make model-samples`` gave +1.488 + 4 x
+1.377 = +7.00 C at ss_hbt_bcs_cold and -1.730 - 4 x 1.325 = -7.03 C at ff_hbt_wcs_hot. At 6.3 C the sigma must come
+down to 1.20 C at the ss crossing and 1.14 C at the ff crossing. By that core's shares, only the HBT pair (1.09 to
+1.12 C) and the OTA (0.58 to 0.67 C) were large enough to give that. The mirror, the resistors and the buffers
+together come to about 0.5 C, and halving all of their variances gains about 0.05 C of sigma.
 
 ``make sizes`` (``tsense/sizing.py``) runs each option on the model at both crossings, with 1000 samples drawn from
 the corner's own seed and the nominal card at nominal matching. An option changes the card and the draws as the new

@@ -128,9 +128,10 @@ The 100 seeds also give a trimmed error of at most 0.843 C and an untrimmed erro
 stretch row (the whole nominal sweep within 3 C) is missed by 19 and 20 of the 100 seeds at the two crossings
 (worst 4.10 C), and it gates nothing.
 
-Records on the present core: model samples, trim seeds and the Qd sensitivity record (doc/qd_sensitivity.rst: 55
-of 56 cases within 2.0 C after trim, the doubled IBENP case at ss_hbt_bcs_cold sample 9 at 2.030 C, in
-signoff/pending). The error budget and the crossings record were not rerun on it (signoff/pending); the noise,
+Records on the present core: model samples, trim seeds, the error budget (doc/error_budget.rst; its sizing
+tables are from the core before Q2 became 256 units, as the page says) and the Qd sensitivity record
+(doc/qd_sensitivity.rst: 55 of 56 cases within 2.0 C after trim, the doubled IBENP case at ss_hbt_bcs_cold sample 9
+at 2.030 C, in signoff/pending). The crossings record was not rerun on it (signoff/pending); the noise,
 buffer-load and Vbe-range records and the plots hold runs on earlier cores.
 
 Our layout check in the same run: LU.b worst 11.8 um against 20 um, every matched group's centroid offset
