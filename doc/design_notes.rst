@@ -386,6 +386,11 @@ Benches
   are the longest (5 to 11 minutes), starts last and its planted fault after it. Fix: none yet; signoff/pending
   (ci-time) holds the figures. The levers left are the NMOS-only mux once a code sweep converges on it, and fewer
   fresh operating points a trim run.
+- **loop_buffer's operating point stalled at one crossing.** In ``make crossings`` on the present core the
+  loop_buffer deck at ff_wcs_hot (ff MOS, wcs passives and HBT, 3.0 V, 85 C) stayed in dynamic gmin stepping for
+  18 minutes, where the same deck took one to two minutes at the nine other crossings and at the three sign-off
+  corners. It was stopped, and the record's table was written from that run's values (doc/crossings.rst). Fix:
+  none yet; the device and the circuit's state at the stall have not been traced, and signoff/pending holds it.
 - **The first Gray-order bench put trim6 at the wrong level.** An operator-precedence slip in the pin
   expression drove trim6 to 2.29 V at code 0. The check that trim_range makes of code 0 against a fresh operating
   point (27.00 C against 15.50 C) caught it before any run of sign-off. Fix: the expression in parentheses.

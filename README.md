@@ -129,9 +129,10 @@ stretch row (the whole nominal sweep within 3 C) is missed by 19 and 20 of the 1
 (worst 4.10 C), and it gates nothing.
 
 Records on the present core: model samples, trim seeds, the error budget (doc/error_budget.rst; its sizing
-tables are from the core before Q2 became 256 units, as the page says) and the Qd sensitivity record
+tables are from the core before Q2 became 256 units, as the page says), the Qd sensitivity record
 (doc/qd_sensitivity.rst: 55 of 56 cases within 2.0 C after trim, the doubled IBENP case at ss_hbt_bcs_cold sample 9
-at 2.030 C, in signoff/pending). The crossings record was not rerun on it (signoff/pending); the noise,
+at 2.030 C, in signoff/pending) and the crossings record (doc/crossings.rst: ten crossings, 69 figures met, and
+loop_buffer at ff_wcs_hot without a figure after its operating point stalled, in signoff/pending). The noise,
 buffer-load and Vbe-range records and the plots hold runs on earlier cores.
 
 Our layout check in the same run: LU.b worst 11.8 um against 20 um, every matched group's centroid offset
@@ -149,7 +150,7 @@ reason, and SIGNOFF FAIL means that something failed that is not listed. Three c
 |---|---|---|
 | `signoff/tsense.toml` | models | every row of the specification (`signoff/tsense.limits.toml`, a copy of the locked limits) at tt, slow_cold and fast_hot, on the extracted core with the other blocks as schematics, the Verilog-A model against the transistors, and the planted start-up and Rf-unit faults |
 | `signoff/core.toml` | analog | the drawn core: DRC, LVS, extraction, its own row (the PTAT resistor voltage over (kT/q) ln 8 on the extracted netlist) and the planted centroid fault |
-| `signoff/crossed.toml` | models | the project's own rows at the two crossings of the passives against the HBT (ss, 3.0 V, -20 C with res and cap wcs and HBT bcs; ff, 3.6 V, 85 C with res and cap bcs and HBT wcs), at nominal matching: trimmed error, untrimmed error at 27 C, trim span and step |
+| `signoff/crossed.toml` | models | the project's own rows at the two crossings of the passives against the HBT (ss, 3.0 V, -20 C with res and cap wcs and HBT bcs; ff, 3.6 V, 85 C with res and cap bcs and HBT wcs), at nominal matching: trimmed error, untrimmed error at 27 C, trim span and step, and the sampling settle |
 
 The IP holds no synthesised logic: the static trim code is decoded by the transistor mux of the trim cell, so the
 specification's logic checks (logic, Liberty, timing arcs) have nothing to judge and are reported as not
