@@ -90,7 +90,7 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification's limits file, from the whole sign-off run (``bash .ci/run`` on a fresh clone of
-commit 0d8d48a with an empty HOME, which runs ``signoff run signoff/tsense.toml``). The core is the extracted
+commit 79d9ff4 with an empty HOME, which runs ``signoff run signoff/tsense.toml``). The core is the extracted
 netlist of the drawn core and every other block its schematic. "Typ" is the tt corner at nominal matching (a range
 where the row has several runs there: both temperatures and ramps, or both outputs); "min" and "max" span the three
 corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Before trim" is the nominal code,

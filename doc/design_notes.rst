@@ -373,12 +373,13 @@ Benches
          retry on Sparse, and the trim bench's 33 runs took 6,867 s
      * - the halves on Sparse first (commit 0d8d48a)
        - green, 36.7 minutes and 13,127 s of CPU; no trim deck needed a retry, and the trim bench's 33 runs took
-         6,033 s under CI's load (161 s alone at slow_cold)
+         6,033 s under CI's load (161 s alone at slow_cold); the next run of the same circuits and benches
+         (commit 79d9ff4) gave the same figures in 33.9 minutes and 11,635 s
      * - the NMOS-only trim mux (Trim network and output buffer)
        - a trim run at slow_cold in 122 s against 161 s and the model bench at tt in 200 s against 289 s, and
          ptat_startup on 0.5 us steps with no stall, but trim_range's code sweep at fast_hot failed; not kept
 
-  Cause: the run is CPU-bound. In the final run the tsense configuration's runs add to 12,950 s (trim 6,033 s,
+  Cause: the run is CPU-bound. In the 0d8d48a run the tsense configuration's runs add to 12,950 s (trim 6,033 s,
   the model bench and its planted fault 2,385 s, ptat_startup, startup and the start-up fault 2,803 s, trim_range
   633 s, the rest 1,096 s), crossed.toml took 1,206 s and core.toml 53 s. Each temperature step costs about 2 s in
   the kit's per-instance PSP set-up (above), and the trim and model benches step the temperature 44 and 106 times

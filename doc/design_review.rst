@@ -358,8 +358,8 @@ findings 55 to 57.
      - ``make model-samples`` (1000 samples a corner) and ``make trim-seeds`` (100 seeds a crossed corner)
    * - The CI time was measured without the stalled run's full length
      - serious
-     - the whole run was timed again on the final design, every run to its end: 36.7 minutes and 13,127 s of CPU
-       (commit 0d8d48a), over both targets after three recorded attempts (design notes, Benches); open, in
+     - the whole run was timed again on the final design, every run to its end: 33.9 minutes and 11,635 s of CPU
+       (commit 79d9ff4; 36.7 minutes and 13,127 s on 0d8d48a), over both targets after three recorded attempts (design notes, Benches); open, in
        signoff/pending (ci-time)
      - the whole CI run on a fresh clone; its time stands in the README
    * - "No fewer temperatures than the specification asks" allows three points, while the trimmed error peaks

@@ -64,11 +64,12 @@ sweeps; the largest difference of their readings is the model_agreement row.
 
 ## Results
 
-The figures below come from the last whole CI run (`bash .ci/run` on a fresh clone of commit 0d8d48a with an empty
-HOME, on 8 cores). It ended green, with SIGNOFF PASS for signoff/tsense.toml, signoff/core.toml and
-signoff/crossed.toml, in 36.7 minutes of wall time and 13,127 s of CPU (3.65 core-hours). That misses the design
-targets of 30 minutes and 3 core-hours (signoff/pending, ci-time; doc/design_notes.rst, Benches). On a machine with
-2 cores the same CPU comes to about 1.8 hours of CI's 2-hour limit.
+The figures below come from the last whole CI run (`bash .ci/run` on a fresh clone of commit 79d9ff4 with an empty
+HOME, on 8 cores). It ended green, 346 tests passed, and signoff/tsense.toml, signoff/core.toml and
+signoff/crossed.toml each ended SIGNOFF PASS. It took 33.9 minutes of wall time and 11,635 s of CPU (3.23
+core-hours). The run before it, of the same circuits and benches (commit 0d8d48a), gave the same figures in 36.7
+minutes and 13,127 s. Both miss the design targets of 30 minutes and 3 core-hours (signoff/pending, ci-time;
+doc/design_notes.rst, Benches). On a machine with 2 cores that CPU comes to 1.6 to 1.8 hours of CI's 2-hour limit.
 
 The core is the extracted netlist of the drawn core (`parasitics = "c"`); every other block is its schematic with
 junction areas and estimated wire loads. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT,
@@ -102,8 +103,8 @@ DC reference point before the transient on Sparse from each source's final dc va
 `noopiter`, and each temperature sweep runs as two halves from 25 C outward, on Sparse and then on KLU where one
 fails; no deck of this run needed the second try. The planted faults were caught: the start-up kick (by
 ptat_startup, 12 of 12 runs without a figure), the Rf unit (by model_agreement, 1.44 C at fast_hot) and, in
-core.toml, the centroid fault. The same run of `signoff run signoff/core.toml` took 1.1 minutes (DRC clean, LVS
-matched), and `signoff run signoff/crossed.toml` 13.2 minutes:
+core.toml, the centroid fault. The same run of `signoff run signoff/core.toml` took 1.0 minutes (DRC clean, LVS
+matched), and `signoff run signoff/crossed.toml` 11.6 minutes:
 
 | Row of signoff/crossed.toml | Limit | ss_hbt_bcs_cold | ff_hbt_wcs_hot |
 |---|---|---|---|
