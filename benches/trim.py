@@ -17,9 +17,8 @@ OUTPUTS = ["v(vb)", "v(vptat)", "v(xdut.vr)", "v(xdut.ve)"]
 # KLU failed 12 of 66 sweeps of a whole CI run from the middle, most at the second half's first point. So Sparse
 # runs first and KLU second, and a deck that gives no readings within SWEEP_MINUTES counts as failed. The last try
 # is the whole sweep from -20 C, inside the sign-off's 30 minutes for the whole bench.
-TEMPERATURE_SWEEPS = ((("dc temp 25 85 5", "dc temp 20 -20 -5"), "sparse"),
-                      (("dc temp 25 85 5", "dc temp 20 -20 -5"), "klu"),
-                      (("dc temp -20 85 5",), "sparse"))
+HALVES = ("dc temp 25 85 5", "dc temp 20 -20 -5")
+TEMPERATURE_SWEEPS = ((HALVES, "sparse"), (HALVES, "klu"), (("dc temp -20 85 5",), "sparse"))
 SWEEP_CELSIUS = np.arange(-20.0, 85.0 + 1.0, 5.0)
 SWEEP_MINUTES = 8
 SEARCHES = 4
@@ -28,8 +27,9 @@ SEARCHES = 4
 def deck(title, vdd, control, gray=False, header=None, path=None, solver="sparse"):
     """A trim deck on the transistors, or on what the header lines hold instead (the model), on one linear solver."""
     # On the transistors the first plain Newton step of a fresh point meets a NaN in the self-heating limiter of an
-    # npn13G2 and never converges, so its 100 iterations are skipped and gmin stepping starts at once: the same
-    # point at slow_cold sample 3 in 15 s against 42 s
+    # npn13G2 and never converges, so the operating-point routine skips its 100 plain iterations and starts gmin
+    # stepping at once: an op at slow_cold, -20 C, in 19 s against 49 s. A DC sweep's first point still runs its own
+    # plain iteration (itl2) before that routine, so there it saves less (13.4 s against 15.1 s at 25 C)
     options = [f".option {solver}", *([".option noopiter"] if header is None else [])]
     lines = [f"* {title}", *(testbench.header_lines() if header is None else header), *options,
              *testbench.circuit(vdd, gray, top=header is None, path=path), "",
