@@ -282,8 +282,9 @@ Caveats
 - Part of the VB spread reduction is dilution: Qd draws 0.40 to 0.54 of Ipt at the HBT corners, mostly as IBENP,
   which does not follow the corners. VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place
   (vb_spread bench of the whole sign-off run).
-- The untrimmed error over the whole range (the stretch row) is missed at slow_cold (4.04 C against 3 C). The trim
-  removes it.
+- The untrimmed error over the whole range (the stretch row) is met at the sign-off corners and samples (2.33 C
+  worst) and missed by 19 and 20 of the 100 seeds at the two crossed corners (4.10 C worst, doc/trim_seeds.rst).
+  The trim removes it.
 
 Plots
 -----

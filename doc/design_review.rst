@@ -370,3 +370,7 @@ findings 55 to 57.
      - benches/trim.py (SWEEP_CELSIUS, which the joined halves of each sweep must give point for point) and
        benches/model.py (SWEEPS)
 
+   * - The datasheet's caveat put the stretch row's miss at slow_cold (4.04 C), a figure of an earlier core
+     - minor
+     - the caveat gives the sign-off worst (2.33 C) and the 100-seed misses at both crossings (4.10 C)
+     - the stretch row in CI; doc/trim_seeds.rst
