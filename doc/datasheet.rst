@@ -19,13 +19,13 @@ Block diagram
    vdd ──┬───────────────────────────────────────────────────────────────────────────────┐
          │   core (drawn)                           corebias: Mn, Miller capacitor,        │
    startup ─kick─► ng ─ Mn ─► Pd ─ pg ─► P1 P2 P3 P4 P5   cascode bias resistor, ibias diode
-         │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
+         │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias, pin pull-downs
          │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► Rf + 128-tap string + tap mux ─► buffer ─► vptat
          │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated) ───────────────────► buffer ─► vb
          │    │   └── vr ◄── Rpt ◄── ve ── Q1 (256 x Nx=2), diode ◄┘ │
          │    └────── va ◄─────────────── Q2 (256 x Nx=1), diode ◄───┘
    vss ──┴────────────────────────────────────────────────────────────────────────────────
-   trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
+   trim6..trim0 (static, two's complement, pull-downs of 16 to 38 nA) ──► trim
 
 The core (Q1, Q2, Q3, Qd and the cascoded PMOS mirror) is drawn common-centroid, 270 x 200 um
 (``doc/core_layout.png``).
@@ -64,6 +64,10 @@ Pins
 The output levels come from the generator run of the model bench (``make model-samples``, which runs the model
 bench at the three corners) on the extracted core, before trim.
 
+Each code pin has a pull-down that mirrors the core's bias current, so an open pin reads 0 once the core runs.
+That pull-down is the pin's only DC path, and an operating-point analysis of a netlist that leaves a pin open can
+stall in gmin stepping. Tie the pin in such a netlist, or give it a path to vss (1 TOhm is enough).
+
 Operating conditions
 --------------------
 
@@ -83,7 +87,11 @@ Operating conditions
      - 0.5 to 3 pF for a phase margin of at least 60 deg at every corner; 4 pF leaves 57.8 to 59.2 deg at fast_hot
      - ``make buffer-loads`` (doc/buffer_loads.rst), extracted core
    * - Trim pin held high
-     - draws 0.83 uA (slow_cold) to 1.60 uA (fast_hot), 1.17 uA at tt
+     - draws 18, 25 and 34 nA at -20, 27 and 85 C at tt, 16, 22 and 31 nA at slow_cold, 20, 28 and 38 nA at
+       fast_hot
+     - ``make pin-current``, extracted core
+   * - Trim pin left open
+     - reads 0 once the core runs (0 V at every corner at -20, 27 and 85 C)
      - ``make pin-current``, extracted core
 
 Electrical characteristics
@@ -141,9 +149,9 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - 0.0081
      - at most 0.5
      - before
-   * - supply_current (uA)
+   * - supply_current at every code (uA)
      -
-     - 38.3
+     - 38.3 (code 0) to 38.5 (code -1)
      -
      - at most 45
      -
@@ -201,6 +209,10 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - 0.078
      - at most 0.3
      - both
+
+The supply current holds at every code. supply_current is the specification's row at the nominal code, with every
+code pin low, and supply_current_pins_high is our row with every pin tied to the supply through 1 kOhm (code -1).
+Each pin held high adds only its pull-down's 25 nA at 27 C, so code -1 draws the most.
 
 model_agreement compares the Verilog-A model with the transistors over the 1 C sweeps at the nominal code and at
 the trim code, at each corner, on the extracted core. ``make model-samples`` runs the same bench again for the

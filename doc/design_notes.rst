@@ -192,6 +192,13 @@ Trim network and output buffer
 
 - **A trim pin at mid-level drew 3.75 uA.** The first inverter was long, but its output crossed mid-level and the
   short second inverter conducted from rail to rail. Fix: both inverters 20 um long, 1.0 uA peak at tt.
+- **A code pin held high drew 0.99 uA at tt and 27 C.** Its pull-down was always on (w=0.3u l=100u, gate on vdd), so
+  code -1 took 6.94 uA into its pins and the whole circuit 45.25 uA against 45 uA. Fix: each pull-down mirrors the
+  ibias diode at 1/67 of its W/L and takes 16 to 38 nA from a pin held high.
+- **A pull-down that let go of a high pin left an open pin high.** With its gate on the pin's own inverter output,
+  the pull-down stayed off during power-up, and the first inverter's PMOS gate coupled the open pin to about
+  0.58 vdd, which read as 1 in all ten power-ups of the trim cell alone (tt at 27 C, ss and ff at -20 and
+  85 C, 10 us and 1 ms ramps). Fix: the mirrored pull-down above, which has one state.
 - **Operating points failed after a code change with an ideal current into iptat.** Nothing bounded the string
   voltage while Newton started from every select at 0 V, so gmin and source stepping failed and ngspice fell back
   to a transient operating point. Fix: the block bench feeds iptat from a cascoded PMOS source, as the core does.
@@ -260,6 +267,10 @@ Benches
   sign-off run still lost 4 of 12 ramps (tt and fast_hot at 85 C, fast_hot and slow_cold at -20 C, all 10 us).
   Fix: ``chgtol=1e-16`` in the power-up decks. A smaller step limit, looser reltol, rshunt, or a tighter abstol or
   vntol alone did not clear them all.
+- **The operating point with an open code pin stalled.** In pin_current.sp at fast_hot and 27 C it stayed in gmin
+  stepping for over 10 minutes, while the same deck with that pin tied low converged. The open pin's only DC path
+  is its pull-down, whose gate (ibias) is near zero until Newton finds the running core. Fix: 1 TOhm from the open
+  pin to vss in the bench, at most 3.6 pA against the pull-down's 16 nA (12 s).
 - **A .nodeset from the code-0 solution did not pay.** With every node of the code-0 solution as a .nodeset, a
   fresh point took 37 Newton iterations against about 470, but each iteration took nine times as long (53 ms
   against 6 ms), and on the extracted core every point fell back to gmin stepping, about 90 s a point. Fix: trim_range takes all 128 codes in one DC sweep in Gray order, so one

@@ -374,3 +374,7 @@ findings 55 to 57.
      - minor
      - the caveat gives the sign-off worst (2.33 C) and the 100-seed misses at both crossings (4.10 C)
      - the stretch row in CI; doc/trim_seeds.rst
+   * - Code -1, every pin tied high, drew 45.25 uA at tt, since each always-on pull-down took 0.99 uA
+     - minor
+     - the pull-downs mirror ibias at 1/67, 16 to 38 nA a pin
+     - supply_current_pins_high and its planted fault in CI; ``make pin-current``

@@ -14,13 +14,13 @@ CMOS" (IEEE Electron Device Letters, vol. 36, no. 11, November 2015), sections I
  vdd ──┬──────────────────────────────────────────────────────────────────────────────┐
        │   core (drawn)                          corebias: Mn, Miller capacitor,       │
  startup ─kick─► ng ─ Mn ─► Pd ─ pg ─► P1 P2 P3 P4 P5   cascode bias resistor, ibias diode
-       │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
+       │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias, pin pull-downs
        │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► trim: Rf + 128-tap rppd string + tap mux ─► buffer ─► vptat
        │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated, port qd) ────────────────────► buffer ─► vb
        │    │   └── vr ◄── rptat ◄── ve ── Q1 (256 x Nx=2), diode ◄┘ │
        │    └────── va ◄─────────────────── Q2 (256 x Nx=1), diode ◄─┘
  vss ──┴───────────────────────────────────────────────────────────────────────────────
- trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
+ trim6..trim0 (static, two's complement, pull-downs of 16 to 38 nA) ──► trim
 ```
 
 The core (Q1, Q2, Q3, Qd, their cascoded PMOS mirror with an off row at each end of its matched block, and 107 Nx=2
@@ -88,6 +88,7 @@ tool prints "met on the schematic" for these rows, because every block but the c
 | trim_step | at most 0.2 C | 0.190 C | fast_hot | |
 | supply_shift | at most 0.5 C | 0.008 C | fast_hot | before |
 | supply_current | at most 45 uA | 38.3 uA | tt | |
+| supply_current_pins_high (our row) | at most 45 uA | 38.5 uA | tt, every code pin tied high (code -1) | |
 | startup_settle | at most 100 us | 58.1 us | fast_hot, 85 C, 10 us ramp | before |
 | vce_max | at most 1.5 V | 0.724 V | fast_hot, -20 C, 10 us ramp | |
 | ptat_startup | at most 100 us | 50.6 us | fast_hot, -20 C, 10 us ramp | |
@@ -190,7 +191,7 @@ These targets run outside CI and write the records named beside them:
 | `make vbe-range` | doc/vbe_range.rst, each HBT's Vbe against the model card's range |
 | `make buffer-loads` | doc/buffer_loads.rst, the buffers' phase margin from 0.5 to 4 pF |
 | `make noise` | doc/noise.rst, the noise of each output and of one reading, from .noise |
-| `make pin-current` | the current into a trim pin held high (printed) |
+| `make pin-current` | the current into a trim pin held high and the level of an open pin, at -20, 27 and 85 C (printed) |
 | `make plots` | doc/plots/ and doc/plots.rst, the datasheet's plots |
 | `make layout-png` | doc/core_layout.png |
 
