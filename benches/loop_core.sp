@@ -24,7 +24,7 @@ xcorebias 0 ng pg pc ibias corebias
 xrptat vr ve 0 rptat
 xota vdd 0 va vr ota_out ibias ota
 xstartup vdd 0 va ng startup
-xtrim vdd 0 iptat tap ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
+xtrim vdd 0 iptat tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
 xbufvb vdd 0 vbcore vb vb ibias buffer
 xbufvptat vdd 0 tap vptat vptat ibias buffer
 xwire_va va 0 cparasitic c=20f

@@ -18,8 +18,6 @@ rtrim5 trim5 0 10k
 rtrim4 trim4 0 10k
 rtrim3 trim3 0 10k
 rtrim2 trim2 0 10k
-* The open pin's leakage gives its node a DC path while the pull-down's gate is still near zero in gmin stepping
-rleak trim1 0 1T
 vpin pin 0 dc {vdd}
 rtrim0 pin trim0 10k
 cvb vb 0 2p

@@ -21,12 +21,6 @@ xout1 source_mid cascode_gate vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p p
 xout2 string_top reference source_mid vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vstring iptat string_top 0
 
-* BIAS OF THE PIN PULL-DOWNS
-* A third copy of the reference into the corebias ibias diode
-xbias1 bias_mid cascode_gate vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbias2 ibias reference bias_mid vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmb ibias ibias 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
 * CODE PINS
 Vp6 drive6 0 {bit6*vdd}
 Vp5 drive5 0 {bit5*vdd}
@@ -44,7 +38,7 @@ Rp1 drive1 trim1 4.7k
 Rp0 drive0 trim0 4.7k
 
 * DEVICE UNDER TEST
-xdut vdd_trim 0 iptat tap ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
+xdut vdd_trim 0 iptat tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
 xload tap 0 cparasitic c=150f $ buffer input gate and wire
 
 .control

@@ -16,7 +16,7 @@ xota vdd vss va vr ng ibias ota
 xstartup vdd vss va ng startup
 
 * TRIM
-xtrim vdd vss iptat tap ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
+xtrim vdd vss iptat tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim
 
 * OUTPUT BUFFERS
 xbufvb vdd vss vbcore vb vb ibias buffer

@@ -19,13 +19,13 @@ Block diagram
    vdd ──┬───────────────────────────────────────────────────────────────────────────────┐
          │   core (drawn)                           corebias: Mn, Miller capacitor,        │
    startup ─kick─► ng ─ Mn ─► Pd ─ pg ─► P1 P2 P3 P4 P5   cascode bias resistor, ibias diode
-         │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias, pin pull-downs
+         │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
          │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► Rf + 128-tap string + tap mux ─► buffer ─► vptat
          │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated) ───────────────────► buffer ─► vb
          │    │   └── vr ◄── Rpt ◄── ve ── Q1 (256 x Nx=2), diode ◄┘ │
          │    └────── va ◄─────────────── Q2 (256 x Nx=1), diode ◄───┘
    vss ──┴────────────────────────────────────────────────────────────────────────────────
-   trim6..trim0 (static, two's complement, pull-downs of 16 to 38 nA) ──► trim
+   trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
 
 The core (Q1, Q2, Q3, Qd and the cascoded PMOS mirror) is drawn common-centroid, 270 x 200 um
 (``doc/core_layout.png``).
@@ -64,10 +64,6 @@ Pins
 The output levels come from the generator run of the model bench (``make model-samples``, which runs the model
 bench at the three corners) on the extracted core, before trim.
 
-Each code pin has a pull-down that mirrors the core's bias current, so an open pin reads 0 once the core runs.
-That pull-down is the pin's only DC path, and an operating-point analysis of a netlist that leaves a pin open can
-stall in gmin stepping. Tie the pin in such a netlist, or give it a path to vss (1 TOhm is enough).
-
 Operating conditions
 --------------------
 
@@ -87,11 +83,11 @@ Operating conditions
      - 0.5 to 3 pF for a phase margin of at least 60 deg at every corner; 4 pF leaves 57.8 to 59.2 deg at fast_hot
      - ``make buffer-loads`` (doc/buffer_loads.rst), extracted core
    * - Trim pin held high
-     - draws 18, 25 and 34 nA at -20, 27 and 85 C at tt, 16, 22 and 31 nA at slow_cold, 20, 28 and 38 nA at
-       fast_hot
+     - draws 0.29, 0.25 and 0.21 uA at -20, 27 and 85 C at tt, 0.21, 0.18 and 0.15 uA at slow_cold, 0.40, 0.34
+       and 0.28 uA at fast_hot
      - ``make pin-current``, extracted core
    * - Trim pin left open
-     - reads 0 once the core runs (0 V at every corner at -20, 27 and 85 C)
+     - reads 0 (0 V at every corner at -20, 27 and 85 C)
      - ``make pin-current``, extracted core
 
 Electrical characteristics
@@ -151,7 +147,7 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - before
    * - supply_current at every code (uA)
      -
-     - 38.3 (code 0) to 38.5 (code -1)
+     - 38.3 (code 0) to 40.0 (code -1)
      -
      - at most 45
      -
@@ -212,7 +208,7 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
 
 The supply current holds at every code. supply_current is the specification's row at the nominal code, with every
 code pin low, and supply_current_pins_high is our row with every pin tied to the supply through 1 kOhm (code -1).
-Each pin held high adds only its pull-down's 25 nA at 27 C, so code -1 draws the most.
+Each pin held high adds only its pull-down's 0.25 uA at 27 C, so code -1 draws the most.
 
 model_agreement compares the Verilog-A model with the transistors over the 1 C sweeps at the nominal code and at
 the trim code, at each corner, on the extracted core. ``make model-samples`` runs the same bench again for the

@@ -193,12 +193,19 @@ Trim network and output buffer
 - **A trim pin at mid-level drew 3.75 uA.** The first inverter was long, but its output crossed mid-level and the
   short second inverter conducted from rail to rail. Fix: both inverters 20 um long, 1.0 uA peak at tt.
 - **A code pin held high drew 0.99 uA at tt and 27 C.** Its pull-down was always on (w=0.3u l=100u, gate on vdd), so
-  code -1 took 6.94 uA into its pins and the whole circuit 45.25 uA against 45 uA. Fix: each pull-down mirrors the
-  ibias diode at 1/67 of its W/L and takes 16 to 38 nA from a pin held high.
+  code -1 took 6.94 uA into its pins and the whole circuit 45.25 uA against 45 uA. Fix: the pull-down is 400 um
+  long, 0.25 uA at tt and 27 C, and code -1 draws 40.0 uA.
 - **A pull-down that let go of a high pin left an open pin high.** With its gate on the pin's own inverter output,
   the pull-down stayed off during power-up, and the first inverter's PMOS gate coupled the open pin to about
   0.58 vdd, which read as 1 in all ten power-ups of the trim cell alone (tt at 27 C, ss and ff at -20 and
-  85 C, 10 us and 1 ms ramps). Fix: the mirrored pull-down above, which has one state.
+  85 C, 10 us and 1 ms ramps). Fix: the always-on pull-down above, which has one state.
+- **A pull-down mirrored from ibias slowed the solver.** Gated by ibias at 1/67 of the diode's W/L, it took 16 to
+  38 nA from a high pin, but it tied the pin nodes to the bias net. Sparse 1.3 then picked a pivot order with
+  266,760 fill-ins against 57,327 in the sampling deck at slow_cold, which took 992 s against 306 s over the same
+  3,283 time points. In a whole CI run that shared the machine with other runs, the Gray-order code sweep of
+  trim_range at ff_hbt_wcs_hot did not end within its 20 minutes. An operating point with an open pin also
+  stalled in gmin stepping, since the pin had no DC path while ibias was near zero. Fix: the gate-on-vdd
+  pull-down, made longer.
 - **Operating points failed after a code change with an ideal current into iptat.** Nothing bounded the string
   voltage while Newton started from every select at 0 V, so gmin and source stepping failed and ngspice fell back
   to a transient operating point. Fix: the block bench feeds iptat from a cascoded PMOS source, as the core does.
@@ -267,10 +274,6 @@ Benches
   sign-off run still lost 4 of 12 ramps (tt and fast_hot at 85 C, fast_hot and slow_cold at -20 C, all 10 us).
   Fix: ``chgtol=1e-16`` in the power-up decks. A smaller step limit, looser reltol, rshunt, or a tighter abstol or
   vntol alone did not clear them all.
-- **The operating point with an open code pin stalled.** In pin_current.sp at fast_hot and 27 C it stayed in gmin
-  stepping for over 10 minutes, while the same deck with that pin tied low converged. The open pin's only DC path
-  is its pull-down, whose gate (ibias) is near zero until Newton finds the running core. Fix: 1 TOhm from the open
-  pin to vss in the bench, at most 3.6 pA against the pull-down's 16 nA (12 s).
 - **A .nodeset from the code-0 solution did not pay.** With every node of the code-0 solution as a .nodeset, a
   fresh point took 37 Newton iterations against about 470, but each iteration took nine times as long (53 ms
   against 6 ms), and on the extracted core every point fell back to gmin stepping, about 90 s a point. Fix: trim_range takes all 128 codes in one DC sweep in Gray order, so one

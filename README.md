@@ -14,13 +14,13 @@ CMOS" (IEEE Electron Device Letters, vol. 36, no. 11, November 2015), sections I
  vdd ──┬──────────────────────────────────────────────────────────────────────────────┐
        │   core (drawn)                          corebias: Mn, Miller capacitor,       │
  startup ─kick─► ng ─ Mn ─► Pd ─ pg ─► P1 P2 P3 P4 P5   cascode bias resistor, ibias diode
-       │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias, pin pull-downs
+       │         ▲                     │  │  │  │  └─ ibias ─► OTA tail, buffer bias
        │  ota ───┘ (5T, PMOS input)    │  │  │  └──── iptat ─► trim: Rf + 128-tap rppd string + tap mux ─► buffer ─► vptat
        │   +▲  -▲                      │  │  └─ vbcore: Q3 ‖ Qd (saturated, port qd) ────────────────────► buffer ─► vb
        │    │   └── vr ◄── rptat ◄── ve ── Q1 (256 x Nx=2), diode ◄┘ │
        │    └────── va ◄─────────────────── Q2 (256 x Nx=1), diode ◄─┘
  vss ──┴───────────────────────────────────────────────────────────────────────────────
- trim6..trim0 (static, two's complement, pull-downs of 16 to 38 nA) ──► trim
+ trim6..trim0 (static, two's complement, weak pull-downs) ──► trim
 ```
 
 The core (Q1, Q2, Q3, Qd, their cascoded PMOS mirror with an off row at each end of its matched block, and 107 Nx=2
@@ -88,7 +88,7 @@ tool prints "met on the schematic" for these rows, because every block but the c
 | trim_step | at most 0.2 C | 0.190 C | fast_hot | |
 | supply_shift | at most 0.5 C | 0.008 C | fast_hot | before |
 | supply_current | at most 45 uA | 38.3 uA | tt | |
-| supply_current_pins_high (our row) | at most 45 uA | 38.5 uA | tt, every code pin tied high (code -1) | |
+| supply_current_pins_high (our row) | at most 45 uA | 40.0 uA | tt, every code pin tied high (code -1) | |
 | startup_settle | at most 100 us | 58.1 us | fast_hot, 85 C, 10 us ramp | before |
 | vce_max | at most 1.5 V | 0.724 V | fast_hot, -20 C, 10 us ramp | |
 | ptat_startup | at most 100 us | 50.6 us | fast_hot, -20 C, 10 us ramp | |
