@@ -73,14 +73,13 @@ def netlist(rppd_length, high):
     lines += [
         "",
         "* CODE INPUTS",
-        "* The 400u pull-down holds an open pin low and takes about 0.25 uA from a pin tied high, so code -1 stays",
-        "* within the supply current limit. Both inverters are 20u long so that a pin left at mid-level draws little",
-        "* current.",
+        "* The 100u pull-down holds an open pin low and takes about 1 uA from a pin driven high",
+        "* Both inverters are 20u long so that a pin left at mid-level draws little current",
     ]
     for bit in reversed(range(BITS)):
         pin = f"trim{bit}"
         lines += [
-            mos(f"pull{bit}", pin, "vdd", "vss", "vss", "sg13_hv_nmos", 0.3, 400),
+            mos(f"pull{bit}", pin, "vdd", "vss", "vss", "sg13_hv_nmos", 0.3, 100),
             mos(f"inv{bit}an", f"{pin}_inv", pin, "vss", "vss", "sg13_hv_nmos", 0.3, 20),
             mos(f"inv{bit}ap", f"{pin}_inv", pin, "vdd", "vdd", "sg13_hv_pmos", 0.6, 20),
             mos(f"inv{bit}bn", f"{pin}_buf", f"{pin}_inv", "vss", "vss", "sg13_hv_nmos", 0.3, 20),

@@ -83,8 +83,8 @@ Operating conditions
      - 0.5 to 3 pF for a phase margin of at least 60 deg at every corner; 4 pF leaves 57.8 to 59.2 deg at fast_hot
      - ``make buffer-loads`` (doc/buffer_loads.rst), extracted core
    * - Trim pin held high
-     - draws 0.29, 0.25 and 0.21 uA at -20, 27 and 85 C at tt, 0.21, 0.18 and 0.15 uA at slow_cold, 0.40, 0.34
-       and 0.28 uA at fast_hot
+     - draws 1.17, 0.99 and 0.82 uA at -20, 27 and 85 C at tt, 0.83, 0.71 and 0.60 uA at slow_cold, 1.60, 1.35
+       and 1.11 uA at fast_hot
      - ``make pin-current``, extracted core
    * - Trim pin left open
      - reads 0 (0 V at every corner at -20, 27 and 85 C)
@@ -145,9 +145,9 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - 0.0081
      - at most 0.5
      - before
-   * - supply_current at every code (uA)
+   * - supply_current, code 0 to code -1 (uA)
      -
-     - 38.3 (code 0) to 40.0 (code -1)
+     - 38.3 (code 0) to 45.25 (code -1)
      -
      - at most 45
      -
@@ -206,9 +206,9 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - at most 0.3
      - both
 
-The supply current holds at every code. supply_current is the specification's row at the nominal code, with every
-code pin low, and supply_current_pins_high is our row with every pin tied to the supply through 1 kOhm (code -1).
-Each pin held high adds only its pull-down's 0.25 uA at 27 C, so code -1 draws the most.
+supply_current is the specification's row at the nominal code, with every code pin low, and
+supply_current_pins_high is our row with every pin tied to the supply through 1 kOhm (code -1). Each pin held high
+adds its pull-down's 0.99 uA at 27 C, so code -1 draws the most, and it misses the 45 uA limit (signoff/pending).
 
 model_agreement compares the Verilog-A model with the transistors over the 1 C sweeps at the nominal code and at
 the trim code, at each corner, on the extracted core. ``make model-samples`` runs the same bench again for the
@@ -290,6 +290,8 @@ Caveats
 - Part of the VB spread reduction is dilution: Qd draws 0.40 to 0.54 of Ipt at the HBT corners, mostly as IBENP,
   which does not follow the corners. VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place
   (vb_spread bench of the whole sign-off run).
+- The supply current exceeds 45 uA at codes with most pins high: 45.25 uA at code -1 (every pin high) at tt, 3.3 V
+  and 27 C, against 38.3 uA at code 0. Each pin held high adds 0.99 uA.
 - The untrimmed error over the whole range (the stretch row) is met at the sign-off corners and samples (2.33 C
   worst) and missed by 19 and 20 of the 100 seeds at the two crossed corners (4.10 C worst, doc/trim_seeds.rst).
   The trim removes it.

@@ -192,20 +192,25 @@ Trim network and output buffer
 
 - **A trim pin at mid-level drew 3.75 uA.** The first inverter was long, but its output crossed mid-level and the
   short second inverter conducted from rail to rail. Fix: both inverters 20 um long, 1.0 uA peak at tt.
-- **A code pin held high drew 0.99 uA at tt and 27 C.** Its pull-down was always on (w=0.3u l=100u, gate on vdd), so
-  code -1 took 6.94 uA into its pins and the whole circuit 45.25 uA against 45 uA. Fix: the pull-down is 400 um
-  long, 0.25 uA at tt and 27 C, and code -1 draws 40.0 uA.
+- **A code pin held high drew 0.99 uA at tt and 27 C.** Its pull-down is always on (w=0.3u l=100u, gate on vdd), so
+  code -1 takes 6.94 uA into its pins and the whole circuit 45.25 uA against 45 uA. Fix: none yet. The three
+  attempts below failed, and the row stands in signoff/pending.
 - **A pull-down that let go of a high pin left an open pin high.** With its gate on the pin's own inverter output,
   the pull-down stayed off during power-up, and the first inverter's PMOS gate coupled the open pin to about
   0.58 vdd, which read as 1 in all ten power-ups of the trim cell alone (tt at 27 C, ss and ff at -20 and
-  85 C, 10 us and 1 ms ramps). Fix: the always-on pull-down above, which has one state.
+  85 C, 10 us and 1 ms ramps).
 - **A pull-down mirrored from ibias slowed the solver.** Gated by ibias at 1/67 of the diode's W/L, it took 16 to
-  38 nA from a high pin, but it tied the pin nodes to the bias net. Sparse 1.3 then picked a pivot order with
-  266,760 fill-ins against 57,327 in the sampling deck at slow_cold, which took 992 s against 306 s over the same
-  3,283 time points. In a whole CI run that shared the machine with other runs, the Gray-order code sweep of
-  trim_range at ff_hbt_wcs_hot did not end within its 20 minutes. An operating point with an open pin also
-  stalled in gmin stepping, since the pin had no DC path while ibias was near zero. Fix: the gate-on-vdd
-  pull-down, made longer.
+  38 nA from a high pin (38.49 uA at code -1), but it tied the pin nodes to the bias net. Sparse 1.3 then picked a
+  pivot order with 266,760 fill-ins against 57,327 in the sampling deck at slow_cold, which took 992 s against
+  306 s over the same 3,283 time points. In a whole CI run that shared the machine with other runs, the Gray-order
+  code sweep of trim_range at ff_hbt_wcs_hot did not end within its 20 minutes. An operating point with an open
+  pin also stalled in gmin stepping, since the pin had no DC path while ibias was near zero.
+- **A 400u pull-down stalled another code sweep.** The same gate-on-vdd device at l=400u took 0.25 uA from a high
+  pin at tt and 27 C (40.04 uA at code -1), and trim_range at ff_hbt_wcs_hot ran in 8.3 minutes alone, but in a
+  whole CI run the Gray-order sweep at ss_hbt_bcs_cold ran out of its 20 minutes, and its fallback of a fresh
+  point per code was still running when the run was stopped 26 minutes in. The sampling deck at slow_cold also took a pivot order with 125,527
+  fill-ins. Those sweeps sit at the edge of convergence on the present circuit, so a change of the pull-down
+  alone moves them.
 - **Operating points failed after a code change with an ideal current into iptat.** Nothing bounded the string
   voltage while Newton started from every select at 0 V, so gmin and source stepping failed and ngspice fell back
   to a transient operating point. Fix: the block bench feeds iptat from a cascoded PMOS source, as the core does.

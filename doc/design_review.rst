@@ -376,5 +376,5 @@ findings 55 to 57.
      - the stretch row in CI; doc/trim_seeds.rst
    * - Code -1, every pin tied high, drew 45.25 uA at tt, since each always-on pull-down took 0.99 uA
      - minor
-     - each pull-down is 400u long, 0.15 to 0.40 uA a pin
-     - supply_current_pins_high and its planted fault in CI; ``make pin-current``
+     - open after three attempts (design notes); in signoff/pending
+     - supply_current_pins_high in CI; ``make pin-current``

@@ -88,7 +88,7 @@ tool prints "met on the schematic" for these rows, because every block but the c
 | trim_step | at most 0.2 C | 0.190 C | fast_hot | |
 | supply_shift | at most 0.5 C | 0.008 C | fast_hot | before |
 | supply_current | at most 45 uA | 38.3 uA | tt | |
-| supply_current_pins_high (our row) | at most 45 uA | 40.0 uA | tt, every code pin tied high (code -1) | |
+| supply_current_pins_high (our row) | at most 45 uA | 45.25 uA, missed (signoff/pending) | tt, every code pin tied high (code -1) | |
 | startup_settle | at most 100 us | 58.1 us | fast_hot, 85 C, 10 us ramp | before |
 | vce_max | at most 1.5 V | 0.724 V | fast_hot, -20 C, 10 us ramp | |
 | ptat_startup | at most 100 us | 50.6 us | fast_hot, -20 C, 10 us ramp | |
