@@ -209,6 +209,8 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
 supply_current is the specification's row at the nominal code, with every code pin low, and
 supply_current_pins_high is our row with every pin tied to the supply through 1 kOhm (code -1). Each pin held high
 adds its pull-down's 0.99 uA at 27 C, so code -1 draws the most, and it misses the 45 uA limit (signoff/pending).
+The code -1 figure is from ``signoff sim signoff/tsense.toml idd --corner tt`` on the same circuits, after the
+whole run.
 
 model_agreement compares the Verilog-A model with the transistors over the 1 C sweeps at the nominal code and at
 the trim code, at each corner, on the extracted core. ``make model-samples`` runs the same bench again for the

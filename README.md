@@ -99,6 +99,9 @@ tool prints "met on the schematic" for these rows, because every block but the c
 | vb_spread_ratio (stretch) | at least 1.8 | 1.96 | tt, HBT typ, bcs and wcs | |
 | model_agreement | at most 0.3 C | 0.078 C | fast_hot | both |
 
+The supply_current_pins_high row came after that run. Its figure is from `signoff sim signoff/tsense.toml idd
+--corner tt` on the same circuits, and the row stands in signoff/pending.
+
 All 12 start-up and all 12 ptat_startup runs gave figures. The power-up decks run on KLU, and ptat_startup takes its
 DC reference point before the transient on Sparse from each source's final dc value. The trim bench's decks set
 `noopiter`, and each temperature sweep runs as two halves from 25 C outward, on Sparse and then on KLU where one
