@@ -292,8 +292,8 @@ Caveats
 - Part of the VB spread reduction is dilution: Qd draws 0.40 to 0.54 of Ipt at the HBT corners, mostly as IBENP,
   which does not follow the corners. VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place
   (vb_spread bench of the whole sign-off run).
-- The supply current exceeds 45 uA at codes with most pins high: 45.25 uA at code -1 (every pin high) at tt, 3.3 V
-  and 27 C, against 38.3 uA at code 0. Each pin held high adds 0.99 uA.
+- The supply current exceeds 45 uA at code -1, where every pin is high: 45.25 uA at tt, 3.3 V and 27 C, against
+  38.3 uA at code 0. Each pin held high adds 0.99 uA.
 - The untrimmed error over the whole range (the stretch row) is met at the sign-off corners and samples (2.33 C
   worst) and missed by 19 and 20 of the 100 seeds at the two crossed corners (4.10 C worst, doc/trim_seeds.rst).
   The trim removes it.

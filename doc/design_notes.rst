@@ -208,10 +208,10 @@ Trim network and output buffer
 - **A 400u pull-down stalled another code sweep.** The same gate-on-vdd device at l=400u took 0.25 uA from a high
   pin at tt and 27 C (40.04 uA at code -1), and trim_range at ff_hbt_wcs_hot ran in 8.3 minutes alone, but in a
   whole CI run the Gray-order sweep at ss_hbt_bcs_cold ran out of its 20 minutes, and its fallback of a fresh
-  point per code was still running when the run was stopped 26 minutes in. The sampling deck at slow_cold also took a pivot order with 125,527
-  fill-ins. On the landed circuit the same Gray-order sweep took 16.5 of its 20 minutes in the next whole CI run
-  (commit 089f243), so these sweeps sit at the edge of their time guards, and a change of the pull-down alone
-  moves them across.
+  point per code was still running when the run was stopped 26 minutes in. The sampling deck at slow_cold also
+  took a pivot order with 125,527 fill-ins. On the landed circuit the same Gray-order sweep took 16.5 of its 20
+  minutes in the next whole CI run (commit 089f243), so these sweeps sit at the edge of their time guards, and a
+  change of the pull-down alone moves them across.
 - **Operating points failed after a code change with an ideal current into iptat.** Nothing bounded the string
   voltage while Newton started from every select at 0 V, so gmin and source stepping failed and ngspice fell back
   to a transient operating point. Fix: the block bench feeds iptat from a cascoded PMOS source, as the core does.
