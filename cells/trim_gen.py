@@ -6,6 +6,7 @@ from pathlib import Path
 BITS = 7
 TAPS = 2**BITS
 GROUPS = 10  # Rf is ten copies of the Rpt stack
+PULL_SEGMENTS = 4
 
 UNIT = "rppd w=2u l=2.09u b=0"
 
@@ -73,13 +74,16 @@ def netlist(rppd_length, high):
     lines += [
         "",
         "* CODE INPUTS",
-        "* The 100u pull-down holds an open pin low and takes about 1 uA from a pin driven high",
+        "* Four 100u pull-down segments in series hold an open pin low and take about 0.25 uA from a pin held high.",
+        "* One long device on the pin instead made DC code sweeps fall back to gmin stepping at 8 to 19 of 127 steps.",
         "* Both inverters are 20u long so that a pin left at mid-level draws little current",
     ]
     for bit in reversed(range(BITS)):
         pin = f"trim{bit}"
+        chain = [pin, *(f"{pin}_pull{segment}" for segment in range(1, PULL_SEGMENTS)), "vss"]
         lines += [
-            mos(f"pull{bit}", pin, "vdd", "vss", "vss", "sg13_hv_nmos", 0.3, 100),
+            *(mos(f"pull{bit}_{segment}", top, "vdd", bottom, "vss", "sg13_hv_nmos", 0.3, 100)
+              for segment, (top, bottom) in enumerate(zip(chain, chain[1:]))),
             mos(f"inv{bit}an", f"{pin}_inv", pin, "vss", "vss", "sg13_hv_nmos", 0.3, 20),
             mos(f"inv{bit}ap", f"{pin}_inv", pin, "vdd", "vdd", "sg13_hv_pmos", 0.6, 20),
             mos(f"inv{bit}bn", f"{pin}_buf", f"{pin}_inv", "vss", "vss", "sg13_hv_nmos", 0.3, 20),

@@ -200,6 +200,26 @@ def test_stored_figures_reused_only_for_the_same_inputs(tmp_path):
     assert qd_sensitivity.stored_result(tmp_path, "abd") is None
 
 
+def test_inputs_follow_a_block_that_the_netlist_includes(tmp_path):
+    for name in ("header.spice", "hbt.lib", "core.spice"):
+        (tmp_path / name).write_text(f"* {name}\n")
+    block = tmp_path / "trim.spice"
+    block.write_text("xpull trim0 vdd vss vss nmos\n")
+    (tmp_path / "netlist.spice").write_text(f'.include "{tmp_path / "core.spice"}"\n.include "{block}"\n')
+    before = qd_sensitivity.case_inputs(tmp_path)
+    assert qd_sensitivity.case_inputs(tmp_path) == before
+    block.write_text("xpull trim0 vdd mid vss nmos\nxpull2 mid vdd vss vss nmos\n")
+    assert qd_sensitivity.case_inputs(tmp_path) != before
+
+
+def test_inputs_of_a_netlist_with_a_missing_block_fail(tmp_path):
+    for name in ("header.spice", "hbt.lib", "core.spice"):
+        (tmp_path / name).write_text(f"* {name}\n")
+    (tmp_path / "netlist.spice").write_text(f'.include "{tmp_path / "gone.spice"}"\n')
+    with pytest.raises(OSError):
+        qd_sensitivity.case_inputs(tmp_path)
+
+
 @pytest.mark.parametrize("text", ["", "{", '{"inputs": "abc"}', '{"inputs": "abc", "figures": {"trim_code": "x"}}'])
 def test_garbled_or_partial_stored_figures_are_not_reused(tmp_path, text):
     (tmp_path / "result.json").write_text(text)

@@ -178,11 +178,13 @@ def vb_at_27(folder):
 
 
 def case_inputs(folder):
-    """A digest of what a case's figures depend on: its header, cards, core and netlist, the trim bench and the
-    conversion."""
+    """A digest of what a case's figures depend on: its header, cards, core and netlist with every block that the
+    netlist includes, the trim bench and the conversion."""
     from benches import trim
+    netlist = folder / "netlist.spice"
+    blocks = [Path(path) for path in re.findall(r'(?im)^\.include\s+"([^"]+)"', netlist.read_text())]
     digest = hashlib.sha256()
-    for path in [*(folder / name for name in ("header.spice", "hbt.lib", "core.spice", "netlist.spice")),
+    for path in [*(folder / name for name in ("header.spice", "hbt.lib", "core.spice", "netlist.spice")), *blocks,
                  Path(trim.__file__), reading.COEFFICIENTS]:
         digest.update(Path(path).read_bytes())
     return digest.hexdigest()
