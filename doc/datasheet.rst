@@ -83,8 +83,8 @@ Operating conditions
      - 0.5 to 3 pF for a phase margin of at least 60 deg at every corner; 4 pF leaves 57.8 to 59.2 deg at fast_hot
      - ``make buffer-loads`` (doc/buffer_loads.rst), extracted core
    * - Trim pin held high
-     - draws 1.17, 0.99 and 0.82 uA at -20, 27 and 85 C at tt, 0.83, 0.71 and 0.60 uA at slow_cold, 1.60, 1.35
-       and 1.11 uA at fast_hot
+     - draws 0.29, 0.25 and 0.21 uA at -20, 27 and 85 C at tt, 0.21, 0.18 and 0.15 uA at slow_cold, 0.40, 0.34
+       and 0.28 uA at fast_hot
      - ``make pin-current``, extracted core
    * - Trim pin left open
      - reads 0 (0 V at every corner at -20, 27 and 85 C)
@@ -94,7 +94,7 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification's limits file, from the whole sign-off run (``bash .ci/run`` on a fresh clone of
-commit 79d9ff4 with an empty HOME, which runs ``signoff run signoff/tsense.toml``). The core is the extracted
+commit 9451618 with an empty HOME, which runs ``signoff run signoff/tsense.toml``). The core is the extracted
 netlist of the drawn core and every other block its schematic. "Typ" is the tt corner at nominal matching (a range
 where the row has several runs there: both temperatures and ramps, or both outputs); "min" and "max" span the three
 corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Before trim" is the nominal code,
@@ -110,21 +110,21 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - Limit
      - Trim
    * - trimmed_error (C)
-     - 0.021
+     - 0.051
      - 0.009
-     - 0.586
+     - 0.652
      - at most 2.0
      - after
    * - untrimmed_error at 27 C (C)
-     - -1.98
+     - -2.31
      - 0.001
-     - 2.08
+     - 1.82
      - -7 to 7
      - before
    * - untrimmed_error_stretch, -20 to 85 C (C)
-     - 0.45
+     - 0.19
      - 0.009
-     - 2.33
+     - 2.65
      - at most 3 (stretch)
      - before
    * - trim_span, each way (C)
@@ -147,7 +147,7 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - before
    * - supply_current, code 0 to code -1 (uA)
      -
-     - 38.3 (code 0) to 45.25 (code -1)
+     - 38.3 (code 0) to 40.1 (code -1)
      -
      - at most 45
      -
@@ -207,10 +207,8 @@ corners and, where a row is sampled, 10 or 30 fixed-seed mismatch samples. "Befo
      - both
 
 supply_current is the specification's row at the nominal code, with every code pin low, and
-supply_current_pins_high is our row with every pin tied to the supply through 1 kOhm (code -1). Each pin held high
-adds its pull-down's 0.99 uA at 27 C, so code -1 draws the most, and it misses the 45 uA limit (signoff/pending).
-The code -1 figure is from ``signoff sim signoff/tsense.toml idd --corner tt`` on the same circuits, after the
-whole run.
+supply_current_pins_high is our row with every pin tied to the supply through 1 kOhm (code -1). A pin held high adds
+its pull-down's 0.25 uA at 27 C and a low pin nothing, so code -1 draws the most and every code stays within 45 uA.
 
 model_agreement compares the Verilog-A model with the transistors over the 1 C sweeps at the nominal code and at
 the trim code, at each corner, on the extracted core. ``make model-samples`` runs the same bench again for the
@@ -284,17 +282,15 @@ Caveats
   1.016 at -20 C to 1.034 at 85 C at every corner, and the typical fit absorbs it.
 - VB leans on Qd's parasitic base current IBENP, which no HBT corner of the kit moves. With Qd's IBENP halved, VB
   moves +3.3 to +4.5 mV, the untrimmed reading -0.9 to -1.2 C and the trimmed error reaches 1.20 C. With it
-  doubled, VB moves -6.4 to -8.5 mV, the untrimmed reading +1.7 to +2.3 C and the trimmed error reaches 2.03 C at
-  85 C at ss_hbt_bcs_cold sample 9, over the 2.0 C limit (``make qd-sensitivity``, doc/qd_sensitivity.rst,
+  doubled, VB moves -6.4 to -8.6 mV, the untrimmed reading +1.7 to +2.3 C and the trimmed error reaches 2.02 C at
+  85 C at slow_cold sample 9, over the 2.0 C limit (``make qd-sensitivity``, doc/qd_sensitivity.rst,
   extracted core at slow_cold, fast_hot and both crossings, nominal matching and sign-off sample 9). Of the 56
   cases of that record (IBENP, IBEIP and IBEN of Qd each halved and doubled, and the kit's card), 55 stay within
   2.0 C after trim.
 - Part of the VB spread reduction is dilution: Qd draws 0.40 to 0.54 of Ipt at the HBT corners, mostly as IBENP,
   which does not follow the corners. VB spreads 14.05 mV with Qd open against 7.16 mV with Qd in place
   (vb_spread bench of the whole sign-off run).
-- The supply current exceeds 45 uA at code -1, where every pin is high: 45.25 uA at tt, 3.3 V and 27 C, against
-  38.3 uA at code 0. Each pin held high adds 0.99 uA.
-- The untrimmed error over the whole range (the stretch row) is met at the sign-off corners and samples (2.33 C
+- The untrimmed error over the whole range (the stretch row) is met at the sign-off corners and samples (2.65 C
   worst) and missed by 19 and 20 of the 100 seeds at the two crossed corners (4.10 C worst, doc/trim_seeds.rst).
   The trim removes it.
 

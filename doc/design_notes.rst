@@ -50,7 +50,9 @@ Core and PTAT resistor
      at nominal matching. At the margin of that core (+7.00 C against 6.3 C) no smaller Qd could be afforded.
   3. The core as built (Q2 256 Nx=1, P1 sixteen units), the whole record at slow_cold, fast_hot and both
      crossings, nominal matching and sample 9 (doc/qd_sensitivity.rst): 55 of 56 cases within 2.0 C, and
-     ss_hbt_bcs_cold sample 9 with IBENP doubled at 2.030 C (code -17, +3.01 C before trim).
+     ss_hbt_bcs_cold sample 9 with IBENP doubled at 2.030 C (code -17, +3.01 C before trim). Rerun on the trim
+     cell with the pull-down segments (commit 9451618), which move the buffers' mismatch draws, the record again
+     holds 55 of 56 cases within 2.0 C, and its miss is slow_cold sample 9 with IBENP doubled at 2.021 C (code -10).
 
   The lever left is Qd's size. ``make budget`` on the present core (doc/error_budget.rst, Qd table, the model's
   cards of the core as built, 100 samples a corner) puts the worst trimmed error with IBENP doubled at 2.44 C at
@@ -192,26 +194,27 @@ Trim network and output buffer
 
 - **A trim pin at mid-level drew 3.75 uA.** The first inverter was long, but its output crossed mid-level and the
   short second inverter conducted from rail to rail. Fix: both inverters 20 um long, 1.0 uA peak at tt.
-- **A code pin held high drew 0.99 uA at tt and 27 C.** Its pull-down is always on (w=0.3u l=100u, gate on vdd), so
-  code -1 takes 6.94 uA into its pins and the whole circuit 45.25 uA against 45 uA. Fix: none yet. The three
-  attempts below failed, and the row stands in signoff/pending.
+- **A code pin held high drew 0.99 uA at tt and 27 C.** Its pull-down was one always-on device (w=0.3u l=100u,
+  gate on vdd), so code -1 took 6.94 uA into its pins and the whole circuit 45.25 uA against 45 uA. Fix: four
+  w=0.3u l=100u segments in series, 0.25 uA from a high pin and 40.06 uA at code -1.
 - **A pull-down that let go of a high pin left an open pin high.** With its gate on the pin's own inverter output,
   the pull-down stayed off during power-up, and the first inverter's PMOS gate coupled the open pin to about
-  0.58 vdd, which read as 1 in all ten power-ups of the trim cell alone (tt at 27 C, ss and ff at -20 and
-  85 C, 10 us and 1 ms ramps).
-- **A pull-down mirrored from ibias slowed the solver.** Gated by ibias at 1/67 of the diode's W/L, it took 16 to
-  38 nA from a high pin (38.49 uA at code -1), but it tied the pin nodes to the bias net. Sparse 1.3 then picked a
-  pivot order with 266,760 fill-ins against 57,327 in the sampling deck at slow_cold, which took 992 s against
-  306 s over the same 3,283 time points. In a whole CI run that shared the machine with other runs, the Gray-order
-  code sweep of trim_range at ff_hbt_wcs_hot did not end within its 20 minutes. An operating point with an open
-  pin also stalled in gmin stepping, since the pin had no DC path while ibias was near zero.
-- **A 400u pull-down stalled another code sweep.** The same gate-on-vdd device at l=400u took 0.25 uA from a high
-  pin at tt and 27 C (40.04 uA at code -1), and trim_range at ff_hbt_wcs_hot ran in 8.3 minutes alone, but in a
-  whole CI run the Gray-order sweep at ss_hbt_bcs_cold ran out of its 20 minutes, and its fallback of a fresh
-  point per code was still running when the run was stopped 26 minutes in. The sampling deck at slow_cold also
-  took a pivot order with 125,527 fill-ins. On the landed circuit the same Gray-order sweep took 16.5 of its 20
-  minutes in the next whole CI run (commit 089f243), so these sweeps sit at the edge of their time guards, and a
-  change of the pull-down alone moves them across.
+  0.58 vdd, which read as 1 in all ten power-ups of the trim cell alone. Fix: the pull-down stays always on.
+- **A pull-down mirrored from ibias slowed the solver.** It took 16 to 38 nA from a high pin, but it tied the pin
+  nodes to the bias net, and Sparse 1.3 then picked a pivot order with 266,760 fill-ins against 57,327 in the
+  sampling deck at slow_cold (992 s against 306 s). An operating point with an open pin also stalled in gmin
+  stepping, since the pin had no DC path while ibias was near zero. Fix: the pull-down is gated by vdd.
+- **One long pull-down device made the DC code sweeps restart.** In a DC Gray-order sweep of the trim cell alone
+  (ideal supply, cascoded PMOS into iptat, 10 kOhm pin drive) at tt, ss and ff at 27 C, ngspice fell back to gmin
+  stepping at 8 or 9 of 127 steps with one l=100u device on each pin and at 18 or 19 with one l=400u device, but
+  at none without a pull-down or with two or four 100u segments. Each fallback starts the point from zero, about
+  1200 Newton iterations on the whole circuit, and with l=400u the sweep of trim_range at ss_hbt_bcs_cold ran past
+  its 20 minutes in a whole CI run. What trips Newton in the single device was not traced. Fix: the pull-down in
+  four 100u segments, with which the same sweep on the whole circuit fell back at none of 127 steps at fast_hot,
+  slow_cold and both crossings (64 to 77 s each with eight runs sharing the machine, against 345 s alone at
+  ss_hbt_bcs_cold with one 100u device). The walks of the trim search, whose step across code 0 changes up to six
+  pins at once, still fall back at some mismatch samples (21 gmin starts in the 10 walks of tt and nine of its
+  samples, against 11 before).
 - **Operating points failed after a code change with an ideal current into iptat.** Nothing bounded the string
   voltage while Newton started from every select at 0 V, so gmin and source stepping failed and ngspice fell back
   to a transient operating point. Fix: the block bench feeds iptat from a cascoded PMOS source, as the core does.
@@ -404,9 +407,18 @@ Benches
   633 s, the rest 1,096 s), crossed.toml took 1,206 s and core.toml 53 s. Each temperature step costs about 2 s in
   the kit's per-instance PSP set-up (above), and the trim and model benches step the temperature 44 and 106 times
   a sweep. The sign-off starts the runs in the order of the specification's rows, so the model bench, whose runs
-  are the longest (5 to 11 minutes), starts last and its planted fault after it. Fix: none yet; signoff/pending
-  (ci-time) holds the figures. The levers left are the NMOS-only mux once a code sweep converges on it, and fewer
-  fresh operating points a trim run.
+  are the longest (5 to 11 minutes), starts last and its planted fault after it. With the pull-downs in four
+  segments (commit 9451618) the run took 55.3 minutes and 18,164 s: the tsense configuration's runs add to
+  15,133 s (trim 7,637 s, ptat_startup 3,362 s, the model bench 1,476 s, trim_range 258 s against 1,156 s in the
+  089f243 run, the rest 2,400 s), its three planted faults 1,052 s after them, crossed.toml 12.9 minutes and
+  core.toml 1.6. Fix: none yet; signoff/pending (ci-time) holds the figures. The levers left are the NMOS-only mux
+  once a code sweep converges on it, and fewer fresh operating points a trim run.
+- **ptat_startup's DC reference point at slow_cold and -20 C slowed down with the pull-down segments.** In the
+  9451618 run both slow_cold runs at -20 C took 1,009 and 1,111 s against 145 and 203 s before, with the string's
+  rppd units reported past their vmax about 3,000 times while gmin stepping found the point. The same operating
+  point in a deck of its own (the same cells, options and saved vectors) took 56 s. Cause: not traced; the new
+  stack nodes move Sparse 1.3's pivot order, and the point is decided by gmin stepping. Fix: none; the runs end
+  with their figures and stay inside the sign-off's 30 minutes.
 - **loop_buffer's operating point stalled at one crossing.** In ``make crossings`` on the present core the
   loop_buffer deck at ff_wcs_hot (ff MOS, wcs passives and HBT, 3.0 V, 85 C) stayed in dynamic gmin stepping for
   18 minutes, where the same deck took one to two minutes at the nine other crossings and at the three sign-off

@@ -18,7 +18,7 @@ parameter is scaled, into ``build/qd_sensitivity/CORNER/sampleN/CASE/hbt.lib``. 
 dummies keep the kit's card. At nominal matching the card and the parameters come from ``sg13g2_hbt_mod.lib`` and
 the plain sections; for sample 9 they come from ``sg13g2_hbt_mod_mismatch.lib`` and the ``hbt_*_mismatch``
 sections with the sign-off's seed 9, and the blocks come in the sign-off tool's order, so every instance draws as
-in the sign-off's own sample 9 (the worst of its ten at both extreme corners).
+in the sign-off's own sample 9.
 
 Each case runs the trim bench (``benches/trim.py`` as it stands, with its running check) at the corner's MOS,
 passives, supply and temperature: the one-point trim at 27 C, then the sweeps of -20 to 85 C in 5 C steps at the
@@ -29,29 +29,29 @@ the sweep). The corners are slow_cold, fast_hot and the two crossings of the pas
 (ss_hbt_bcs_cold: ss, 3.0 V, -20 C, res and cap wcs, HBT bcs; ff_hbt_wcs_hot: ff, 3.6 V, 85 C, res and cap bcs,
 HBT wcs), 56 cases in all.
 
-The cases ran in two invocations on the same inputs. The first (five workers, about 40 minutes of wall time on a
-machine shared with other runs) completed the trim bench of all 56 and stopped on the four cases that trim to
-code 0, where the bench makes no trimmed sweep and the record looked for one; its CPU time was not recorded. The
-record now reads the nominal sweep at code 0 and keeps each case's figures with a digest of its inputs (header,
-cards, core, netlist, trim bench and conversion); the second invocation reran the four cases and took the other
-52 from their folders, unchanged. The doubled-IBENP study of the earlier core (held loop, operating point and
-ptat_startup at tt, ``make qd-study``) was not rerun on this core: its held sweep at 27 C failed its first point,
-ng = 0 with every device off, as the sweep at -20 C had before. Its findings below are from the earlier core.
+The record comes from one invocation, ``make qd-sensitivity CORES=8`` on the cells of commit 9451618 (1,435 s of
+wall time and 179.5 minutes of CPU on eight workers). A case keeps its figures with a digest of its inputs (header,
+cards, core, netlist and every block that it includes, trim bench and conversion), and every case ran, since the
+trim cell had changed. The cell's pull-down segments come before the mux and the buffers, so a sample draws other
+offsets for those instances than on the cell before them. The doubled-IBENP study of the earlier core (held loop,
+operating point and ptat_startup at tt, ``make qd-study``) was not rerun on this core: its held sweep at 27 C failed
+its first point, ng = 0 with every device off, as the sweep at -20 C had before. Its findings below are from the
+earlier core.
 
 Results
 -------
 
-- **One case misses 2.0 C after trim, by 0.03 C:** ss_hbt_bcs_cold, sample 9, IBENP x2 trims to code -17 and
-  reads 2.030 C at 85 C. Next come slow_cold sample 9 (1.932 C), ss_hbt_bcs_cold at nominal matching (1.803 C) and
-  slow_cold at nominal matching (1.767 C), all with IBENP doubled. Every other case stays within 1.31 C, and the
-  kit's own card within 0.58 C at all eight corner-samples.
-- **IBENP is the lever.** Doubled, it lowers VB by 6.4 to 8.5 mV, moves the untrimmed reading by +1.7 to +2.3 C and
-  leaves 0.82 to 2.03 C after trim; halved, it lifts VB by 3.3 to 4.5 mV, moves the untrimmed reading by -0.9 to
-  -1.2 C and leaves 0.14 to 1.20 C. IBEIP gives about a third of that (0.11 to 1.31 C after trim), and IBEN moves the
+- **One case misses 2.0 C after trim, by 0.02 C:** slow_cold, sample 9, IBENP x2 trims to code -10 and reads
+  2.021 C at 85 C. Next come ss_hbt_bcs_cold sample 9 (1.947 C), ss_hbt_bcs_cold at nominal matching (1.803 C) and
+  slow_cold at nominal matching (1.767 C), all with IBENP doubled. Every other case stays within 1.32 C, and the
+  kit's own card within 0.66 C at all eight corner-samples.
+- **IBENP is the lever.** Doubled, it lowers VB by 6.4 to 8.6 mV, moves the untrimmed reading by +1.7 to +2.3 C and
+  leaves 0.82 to 2.02 C after trim; halved, it lifts VB by 3.3 to 4.5 mV, moves the untrimmed reading by -0.9 to
+  -1.2 C and leaves 0.22 to 1.20 C. IBEIP gives about a third of that (0.11 to 1.32 C after trim), and IBEN moves the
   untrimmed reading by 0.04 C at most.
 - **The trimmed error is a slope.** The one-point trim removes the error at 27 C but not Qd's change of VB's
-  curvature and slope, so the trimmed error of the doubled cases is largest at 85 C (+0.82 to +2.03 C, against
-  -0.54 to -1.27 C at -20 C).
+  curvature and slope, so the trimmed error of the doubled cases is largest at 85 C (+0.82 to +2.02 C, against
+  -0.54 to -1.24 C at -20 C).
 - **It adds to the crossing's own shift.** At ss_hbt_bcs_cold the kit's card already reads +1.52 C before trim,
   and IBENP doubled takes it to +3.44 C (code -20): the corner's shift and Qd's push the same way. At
   ff_hbt_wcs_hot they push against each other, and IBENP doubled leaves 0.82 C.
@@ -166,73 +166,73 @@ On the earlier core (Q1 64 Nx=8, Q2 64 Nx=1), with IBENP doubled, a review met a
    * - slow_cold
      - 9
      - kit
-     - 0.6322
+     - 0.6317
      - +0.00
-     - -0.776
-     - 5
-     - 0.578
-     - -0.280
-     - +0.578
+     - -0.515
+     - 3
+     - 0.494
+     - -0.347
+     - +0.494
    * - slow_cold
      - 9
      - ibenp x0.5
-     - 0.6367
+     - 0.6361
      - +4.46
-     - -1.957
-     - 11
-     - 0.355
-     - +0.029
-     - -0.355
+     - -1.698
+     - 10
+     - 0.268
+     - +0.125
+     - -0.268
    * - slow_cold
      - 9
      - ibenp x2
-     - 0.6237
-     - -8.58
-     - +1.522
-     - -9
-     - 1.932
-     - -1.271
-     - +1.932
+     - 0.6231
+     - -8.57
+     - +1.785
+     - -10
+     - 2.021
+     - -1.176
+     - +2.021
    * - slow_cold
      - 9
      - ibeip x0.5
-     - 0.6337
+     - 0.6331
      - +1.47
-     - -1.166
-     - 7
-     - 0.116
-     - -0.116
-     - +0.077
+     - -0.905
+     - 5
+     - 0.180
+     - -0.180
+     - -0.004
    * - slow_cold
      - 9
      - ibeip x2
-     - 0.6295
+     - 0.6289
      - -2.72
-     - -0.051
-     - 0
-     - 1.226
-     - -0.788
-     - +1.226
+     - +0.211
+     - -1
+     - 1.317
+     - -0.690
+     - +1.317
    * - slow_cold
      - 9
      - iben x0.5
-     - 0.6323
+     - 0.6317
      - +0.07
-     - -0.794
-     - 5
-     - 0.548
-     - -0.291
-     - +0.548
+     - -0.533
+     - 3
+     - 0.464
+     - -0.357
+     - +0.464
    * - slow_cold
      - 9
      - iben x2
-     - 0.6321
+     - 0.6315
      - -0.14
-     - -0.739
-     - 4
-     - 0.467
-     - -0.422
-     - +0.467
+     - -0.478
+     - 3
+     - 0.554
+     - -0.326
+     - +0.554
    * - fast_hot
      - nominal
      - kit
@@ -268,7 +268,7 @@ On the earlier core (Q1 64 Nx=8, Q2 64 Nx=1), with IBENP doubled, a review met a
      - ibeip x0.5
      - 0.6323
      - +1.07
-     - -0.073
+     - -0.074
      - 0
      - 0.772
      - +0.279
@@ -306,73 +306,73 @@ On the earlier core (Q1 64 Nx=8, Q2 64 Nx=1), with IBENP doubled, a review met a
    * - fast_hot
      - 9
      - kit
-     - 0.6321
+     - 0.6315
      - +0.00
-     - -0.237
-     - 1
-     - 0.274
-     - +0.010
-     - -0.274
+     - +0.026
+     - 0
+     - 0.188
+     - +0.105
+     - -0.188
    * - fast_hot
      - 9
      - ibenp x0.5
-     - 0.6355
+     - 0.6349
      - +3.42
-     - -1.145
-     - 6
-     - 0.942
-     - +0.370
-     - -0.942
+     - -0.883
+     - 5
+     - 0.860
+     - +0.462
+     - -0.860
    * - fast_hot
      - 9
      - ibenp x2
-     - 0.6254
+     - 0.6248
      - -6.67
-     - +1.549
-     - -9
-     - 0.979
-     - -0.728
-     - +0.979
+     - +1.814
+     - -10
+     - 1.061
+     - -0.639
+     - +1.061
    * - fast_hot
      - 9
      - ibeip x0.5
-     - 0.6332
+     - 0.6326
      - +1.12
-     - -0.535
-     - 3
-     - 0.602
-     - +0.237
-     - -0.602
+     - -0.273
+     - 2
+     - 0.521
+     - +0.328
+     - -0.521
    * - fast_hot
      - 9
      - ibeip x2
-     - 0.6300
+     - 0.6294
      - -2.12
-     - +0.327
-     - -2
-     - 0.447
-     - -0.277
-     - +0.447
+     - +0.591
+     - -3
+     - 0.529
+     - -0.186
+     - +0.529
    * - fast_hot
      - 9
      - iben x0.5
-     - 0.6321
+     - 0.6316
      - +0.05
-     - -0.251
-     - 1
-     - 0.298
-     - +0.002
-     - -0.298
+     - +0.011
+     - 0
+     - 0.212
+     - +0.097
+     - -0.212
    * - fast_hot
      - 9
      - iben x2
-     - 0.6320
+     - 0.6314
      - -0.11
-     - -0.209
-     - 1
-     - 0.226
-     - +0.025
-     - -0.226
+     - +0.054
+     - 0
+     - 0.140
+     - +0.120
+     - -0.140
    * - ss_hbt_bcs_cold
      - nominal
      - kit
@@ -391,7 +391,7 @@ On the earlier core (Q1 64 Nx=8, Q2 64 Nx=1), with IBENP doubled, a review met a
      - +0.534
      - -3
      - 0.224
-     - +0.141
+     - +0.140
      - -0.224
    * - ss_hbt_bcs_cold
      - nominal
@@ -446,73 +446,73 @@ On the earlier core (Q1 64 Nx=8, Q2 64 Nx=1), with IBENP doubled, a review met a
    * - ss_hbt_bcs_cold
      - 9
      - kit
-     - 0.6254
+     - 0.6249
      - +0.00
-     - +1.015
-     - -6
-     - 0.571
-     - -0.424
-     - +0.571
+     - +1.278
+     - -7
+     - 0.660
+     - -0.326
+     - +0.660
    * - ss_hbt_bcs_cold
      - 9
      - ibenp x0.5
-     - 0.6292
+     - 0.6287
      - +3.79
-     - -0.000
-     - 0
-     - 0.136
-     - +0.010
-     - -0.136
+     - +0.261
+     - -2
+     - 0.219
+     - -0.055
+     - -0.219
    * - ss_hbt_bcs_cold
      - 9
      - ibenp x2
-     - 0.6181
+     - 0.6175
      - -7.36
-     - +3.008
-     - -17
-     - 2.030
-     - -1.168
-     - +2.030
+     - +3.273
+     - -19
+     - 1.947
+     - -1.236
+     - +1.947
    * - ss_hbt_bcs_cold
      - 9
      - ibeip x0.5
-     - 0.6266
+     - 0.6260
      - +1.12
-     - +0.715
-     - -4
-     - 0.227
-     - -0.212
-     - +0.227
+     - +0.977
+     - -6
+     - 0.277
+     - -0.277
+     - +0.144
    * - ss_hbt_bcs_cold
      - 9
      - ibeip x2
-     - 0.6233
+     - 0.6228
      - -2.11
-     - +1.585
-     - -9
-     - 1.308
-     - -0.696
-     - +1.308
+     - +1.848
+     - -11
+     - 1.221
+     - -0.766
+     - +1.221
    * - ss_hbt_bcs_cold
      - 9
      - iben x0.5
-     - 0.6255
+     - 0.6249
      - +0.06
-     - +1.000
-     - -6
-     - 0.544
-     - -0.432
-     - +0.544
+     - +1.262
+     - -7
+     - 0.633
+     - -0.335
+     - +0.633
    * - ss_hbt_bcs_cold
      - 9
      - iben x2
-     - 0.6253
+     - 0.6248
      - -0.12
-     - +1.047
-     - -6
-     - 0.625
-     - -0.406
-     - +0.625
+     - +1.310
+     - -8
+     - 0.540
+     - -0.474
+     - +0.540
    * - ff_hbt_wcs_hot
      - nominal
      - kit
@@ -586,72 +586,72 @@ On the earlier core (Q1 64 Nx=8, Q2 64 Nx=1), with IBENP doubled, a review met a
    * - ff_hbt_wcs_hot
      - 9
      - kit
-     - 0.6390
+     - 0.6385
      - +0.00
-     - -2.055
-     - 12
-     - 0.239
-     - +0.202
-     - -0.239
+     - -1.794
+     - 10
+     - 0.336
+     - +0.123
+     - -0.336
    * - ff_hbt_wcs_hot
      - 9
      - ibenp x0.5
-     - 0.6431
+     - 0.6425
      - +4.04
-     - -3.112
-     - 18
-     - 0.935
-     - +0.619
-     - -0.935
+     - -2.852
+     - 16
+     - 1.030
+     - +0.541
+     - -1.030
    * - ff_hbt_wcs_hot
      - 9
      - ibenp x2
-     - 0.6312
+     - 0.6307
      - -7.80
-     - +0.011
-     - 0
-     - 1.030
-     - -0.662
-     - +1.030
+     - +0.274
+     - -2
+     - 0.936
+     - -0.740
+     - +0.936
    * - ff_hbt_wcs_hot
      - 9
      - ibeip x0.5
-     - 0.6405
+     - 0.6400
      - +1.48
-     - -2.443
-     - 14
-     - 0.725
-     - +0.383
-     - -0.725
+     - -2.182
+     - 12
+     - 0.822
+     - +0.304
+     - -0.822
    * - ff_hbt_wcs_hot
      - 9
      - ibeip x2
-     - 0.6363
+     - 0.6357
      - -2.74
-     - -1.333
-     - 8
-     - 0.554
-     - -0.173
-     - +0.554
+     - -1.072
+     - 6
+     - 0.463
+     - -0.249
+     - +0.463
    * - ff_hbt_wcs_hot
      - 9
      - iben x0.5
-     - 0.6391
+     - 0.6385
      - +0.06
-     - -2.071
-     - 12
-     - 0.266
-     - +0.193
-     - -0.266
+     - -1.810
+     - 10
+     - 0.362
+     - +0.114
+     - -0.362
    * - ff_hbt_wcs_hot
      - 9
      - iben x2
-     - 0.6389
+     - 0.6384
      - -0.12
-     - -2.022
-     - 11
-     - 0.364
-     - +0.051
-     - -0.364
+     - -1.761
+     - 10
+     - 0.282
+     - +0.142
+     - -0.282
 
 .. END OF TABLE

@@ -24,7 +24,7 @@ SETTINGS = [("kit", None, 1.0)] + [(f"{name}_x{scale:g}", name, scale) for name 
 
 # CORNERS
 # The extreme sign-off corners and the two crossings of the passives against the HBT. Sample 0 is nominal matching;
-# sample 9 is the sign-off's own draw (seed 9), the worst of its ten at both extreme corners.
+# sample 9 is the sign-off's own draw (seed 9).
 CORNERS = {
     "slow_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=3.0, temp=-20),
     "fast_hot": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=3.6, temp=85),

@@ -64,12 +64,12 @@ sweeps; the largest difference of their readings is the model_agreement row.
 
 ## Results
 
-The figures below come from the last whole CI run (`bash .ci/run` on a fresh clone of commit 79d9ff4 with an empty
-HOME, on 8 cores). It ended green, 346 tests passed, and signoff/tsense.toml, signoff/core.toml and
-signoff/crossed.toml each ended SIGNOFF PASS. It took 33.9 minutes of wall time and 11,635 s of CPU (3.23
-core-hours). The run before it, of the same circuits and benches (commit 0d8d48a), gave the same figures in 36.7
-minutes and 13,127 s. Both miss the design targets of 30 minutes and 3 core-hours (signoff/pending, ci-time;
-doc/design_notes.rst, Benches). On a machine with 2 cores that CPU comes to 1.6 to 1.8 hours of CI's 2-hour limit.
+The figures below come from the last whole CI run (`bash .ci/run` on a fresh clone of commit 9451618 with an empty
+HOME, on 8 cores). It ended green, 348 tests passed, and signoff/tsense.toml, signoff/core.toml and
+signoff/crossed.toml each ended SIGNOFF PASS. It took 55.3 minutes of wall time and 18,164 s of CPU (5.05
+core-hours), against the design targets of 30 minutes and 3 core-hours (signoff/pending, ci-time;
+doc/design_notes.rst, Benches). On a machine with 2 cores that CPU alone would take about 2.5 hours, past CI's
+2-hour limit.
 
 The core is the extracted netlist of the drawn core (`parasitics = "c"`); every other block is its schematic with
 junction areas and estimated wire loads. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT,
@@ -79,16 +79,16 @@ tool prints "met on the schematic" for these rows, because every block but the c
 
 | Row | Limit | Worst | Where | Trim |
 |---|---|---|---|---|
-| trimmed_error | at most 2.0 C | 0.586 C | slow_cold sample 10 | after |
+| trimmed_error | at most 2.0 C | 0.652 C | slow_cold sample 10 | after |
 | trimmed_error_tt | at most 2.0 C | 0.009 C | tt | after |
 | trimmed_error_corners | at most 2.0 C | 0.327 C | slow_cold | after |
-| untrimmed_error | -7 to 7 C | +2.08 C | fast_hot sample 4 | before |
-| untrimmed_error_stretch (stretch) | at most 3 C | 2.33 C | fast_hot sample 4 | before |
+| untrimmed_error | -7 to 7 C | -2.31 C | slow_cold sample 5 | before |
+| untrimmed_error_stretch (stretch) | at most 3 C | 2.65 C | slow_cold sample 5 | before |
 | trim_span | at least 10 C | 10.48 C | slow_cold | |
 | trim_step | at most 0.2 C | 0.190 C | fast_hot | |
 | supply_shift | at most 0.5 C | 0.008 C | fast_hot | before |
 | supply_current | at most 45 uA | 38.3 uA | tt | |
-| supply_current_pins_high (our row) | at most 45 uA | 45.25 uA, missed (signoff/pending) | tt, every code pin tied high (code -1) | |
+| supply_current_pins_high (our row) | at most 45 uA | 40.06 uA | tt, every code pin tied high (code -1) | |
 | startup_settle | at most 100 us | 58.1 us | fast_hot, 85 C, 10 us ramp | before |
 | vce_max | at most 1.5 V | 0.724 V | fast_hot, -20 C, 10 us ramp | |
 | ptat_startup | at most 100 us | 50.6 us | fast_hot, -20 C, 10 us ramp | |
@@ -99,16 +99,14 @@ tool prints "met on the schematic" for these rows, because every block but the c
 | vb_spread_ratio (stretch) | at least 1.8 | 1.96 | tt, HBT typ, bcs and wcs | |
 | model_agreement | at most 0.3 C | 0.078 C | fast_hot | both |
 
-The supply_current_pins_high row came after that run. Its figure is from `signoff sim signoff/tsense.toml idd
---corner tt` on the same circuits, and the row stands in signoff/pending.
-
 All 12 start-up and all 12 ptat_startup runs gave figures. The power-up decks run on KLU, and ptat_startup takes its
 DC reference point before the transient on Sparse from each source's final dc value. The trim bench's decks set
 `noopiter`, and each temperature sweep runs as two halves from 25 C outward, on Sparse and then on KLU where one
 fails; no deck of this run needed the second try. The planted faults were caught: the start-up kick (by
-ptat_startup, 12 of 12 runs without a figure), the Rf unit (by model_agreement, 1.44 C at fast_hot) and, in
-core.toml, the centroid fault. The same run of `signoff run signoff/core.toml` took 1.0 minutes (DRC clean, LVS
-matched), and `signoff run signoff/crossed.toml` 11.6 minutes:
+ptat_startup, 12 of 12 runs without a figure), the Rf unit (by model_agreement, 1.44 C at fast_hot), the
+one-segment pull-downs (by supply_current_pins_high, 45.25 uA) and, in core.toml, the centroid fault. The same run
+of `signoff run signoff/core.toml` took 1.6 minutes (DRC clean, LVS matched), and `signoff run
+signoff/crossed.toml` 12.9 minutes:
 
 | Row of signoff/crossed.toml | Limit | ss_hbt_bcs_cold | ff_hbt_wcs_hot |
 |---|---|---|---|
@@ -135,8 +133,8 @@ stretch row (the whole nominal sweep within 3 C) is missed by 19 and 20 of the 1
 
 Records on the present core: model samples, trim seeds, the error budget (doc/error_budget.rst; its sizing
 tables are from the core before Q2 became 256 units, as the page says), the Qd sensitivity record
-(doc/qd_sensitivity.rst: 55 of 56 cases within 2.0 C after trim, the doubled IBENP case at ss_hbt_bcs_cold sample 9
-at 2.030 C, in signoff/pending) and the crossings record (doc/crossings.rst: ten crossings, 69 figures met, and
+(doc/qd_sensitivity.rst: 55 of 56 cases within 2.0 C after trim, the doubled IBENP case at slow_cold sample 9 at
+2.021 C, in signoff/pending) and the crossings record (doc/crossings.rst: ten crossings, 69 figures met, and
 loop_buffer at ff_wcs_hot without a figure after its operating point stalled, in signoff/pending). The noise,
 buffer-load and Vbe-range records and the plots hold runs on earlier cores.
 
