@@ -374,7 +374,7 @@ findings 55 to 57.
      - minor
      - the caveat gives the sign-off worst and the 100-seed misses at both crossings (4.10 C)
      - the stretch row in CI; doc/trim_seeds.rst
-   * - Code -1, every pin tied high, drew 45.25 uA at tt, since each always-on pull-down took 0.99 uA
+   * - Code -1, every pin high, drew 45.25 uA at tt, each pull-down taking 0.99 uA
      - minor
-     - four 100u pull-down segments in series: 0.25 uA a pin, 40.06 uA at code -1
-     - supply_current_pins_high and its planted fault in CI; ``make pin-current``
+     - four 100u pull-down segments in series, 0.25 uA a pin
+     - supply_current_pins_high and its planted fault in CI, and ``make pin-current``
