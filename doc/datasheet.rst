@@ -85,10 +85,10 @@ Operating conditions
    * - Trim pin held high
      - draws 0.29, 0.25 and 0.21 uA at -20, 27 and 85 C at tt, 0.21, 0.18 and 0.15 uA at slow_cold, 0.40, 0.34
        and 0.28 uA at fast_hot
-     - ``make pin-current``, extracted core
+     - ``make pin-current``, extracted core, cells of commit 9451618
    * - Trim pin left open
      - reads 0 (0 V at every corner at -20, 27 and 85 C)
-     - ``make pin-current``, extracted core
+     - ``make pin-current``, extracted core, cells of commit 9451618
 
 Electrical characteristics
 --------------------------
